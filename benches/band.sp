@@ -1,0 +1,33 @@
+gadwall-phaser band, table codes from 57 to 64 ghz
+.include benches/fixture.spice
+.include benches/ports.spice
+.include tables/code_table.inc
+.control
+optran 1 1 1 0 1u 0
+op
+let port_dc = 1e6 * vecmax(abs(vport1#branch) + abs(vport2#branch) + abs(vport3#branch) + abs(vport4#branch))
+echo "port_dc_ua = $&port_dc"
+let ic_stage = 1e3 * @q.xchannel.xlna.xq1p.qnpn13g2[ic]
+echo "ic_lna_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xlna.xq1n.qnpn13g2[ic]
+echo "ic_lna_n_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xsign.xqg_p.qnpn13g2[ic]
+echo "ic_sign_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xsign.xqg_n.qnpn13g2[ic]
+echo "ic_sign_n_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1p.qnpn13g2[ic]
+echo "ic_buffer_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1n.qnpn13g2[ic]
+echo "ic_buffer_n_ma = $&ic_stage"
+setplot const
+let k = 0
+while k < length(table_codes)
+  let n = table_codes[k]
+  alter vcode dc = $&n
+  sp lin 15 57e9 64e9
+  wrdata sp_{$&n}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+  setplot const
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+gadwall-phaser noise at 60 ghz, table codes
+.include benches/fixture.spice
+.include tables/code_table.inc
+
+* differential 100 ohm source and load, noiseless as the noise figure is defined
+vin drive 0 dc 0 ac 1
+esource_p source_p 0 drive 0 0.5
+esource_n source_n 0 drive 0 -0.5
+rsource_p source_p rfin_p 50 noisy=0
+rsource_n source_n rfin_n 50 noisy=0
+rload_p rfout_p 0 50 noisy=0
+rload_n rfout_n 0 50 noisy=0
+
+.control
+optran 1 1 1 0 1u 0
+op
+let ic_stage = 1e3 * @q.xchannel.xlna.xq1p.qnpn13g2[ic]
+echo "ic_lna_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xlna.xq1n.qnpn13g2[ic]
+echo "ic_lna_n_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xsign.xqg_p.qnpn13g2[ic]
+echo "ic_sign_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xsign.xqg_n.qnpn13g2[ic]
+echo "ic_sign_n_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1p.qnpn13g2[ic]
+echo "ic_buffer_p_ma = $&ic_stage"
+let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1n.qnpn13g2[ic]
+echo "ic_buffer_n_ma = $&ic_stage"
+setplot const
+let k = 0
+while k < length(table_codes)
+  let n = table_codes[k]
+  alter vcode dc = $&n
+  noise v(rfout_p, rfout_n) vin lin 1 60e9 60e9
+  wrdata noise_{$&const.n}.txt inoise_spectrum
+  setplot const
+  let k = k + 1
+end
+.endc
+.end

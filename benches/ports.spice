@@ -1,0 +1,5 @@
+* four single-ended 50 ohm ports: in_p, in_n, out_p, out_n
+vport1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfin_n 0 dc 0 ac 0 portnum 2 z0 50
+vport3 rfout_p 0 dc 0 ac 0 portnum 3 z0 50
+vport4 rfout_n 0 dc 0 ac 0 portnum 4 z0 50

@@ -1,0 +1,52 @@
+* inductors come from the lumped models, the kit has none
+.include ../models/inductor.spice
+
+.subckt buffer in_p in_n out_p out_n vb vcas vdd vss
+
+* input coupling and base feed
+* 220 ff blocks dc and is small against the match
+xcinp in_p nip cap_cmim w=12u l=12u
+xcinn in_n nin cap_cmim w=12u l=12u
+* 20k holds each input at 0 v dc, because the node between this cap and the
+* rtps output cap has no other dc path and leaves the operating point singular
+xrdcp in_p vss vss rppd w=0.5u l=38u
+xrdcn in_n vss vss rppd w=0.5u l=38u
+* 2.4k is the 24k replica feed over nx=10, so base current errors cancel
+xrbp vb nip vss rppd w=0.5u l=4.6u
+xrbn vb nin vss rppd w=0.5u l=4.6u
+* resonates c_pi with the emitter inductor near 60 ghz
+xlbp nip bp ind l=130p
+xlbn nin bn ind l=130p
+
+* input pair
+* nx=10 carries 5 ma at the replica density
+xq1p c1p bp e1p vss npn13G2 Nx=10
+xq1n c1n bn e1n vss npn13G2 Nx=10
+* omega_t times le gives the 50 ohm input resistance
+xlep e1p vss ind l=40p
+xlen e1n vss ind l=40p
+
+* cascode
+xq2p colp vcas c1p vss npn13G2 Nx=10
+xq2n coln vcas c1n vss npn13G2 Nx=10
+
+* collector load
+* tunes the collector with the output cap near 60 ghz
+xlc colp coln vdd ind_ct l=125p
+* 100 ohm shunt holds the gain near 6 db and matches the output
+xrcp vdd colp vss rppd w=2u l=0.5u
+xrcn vdd coln vss rppd w=2u l=0.5u
+* 75 ff series cap completes the output match
+xcoutp colp out_p cap_cmim w=7u l=7u
+xcoutn coln out_n cap_cmim w=7u l=7u
+
+* local bypass
+xccas vcas vss cap_cmim w=20u l=20u
+xcvb vb vss cap_cmim w=10u l=10u
+
+* wiring estimate
+xwbp bp vss cparasitic c=3f
+xwbn bn vss cparasitic c=3f
+xwcp colp vss cparasitic c=5f
+xwcn coln vss cparasitic c=5f
+.ends buffer

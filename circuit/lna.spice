@@ -1,0 +1,53 @@
+* inductors come from the lumped models, the kit has none
+.include ../models/inductor.spice
+
+.subckt lna in_p in_n out_p out_n vb vcas vdd vss
+
+* input coupling and base feed
+* 220 ff blocks dc and is small against the match
+xcinp in_p nip cap_cmim w=12u l=12u
+xcinn in_n nin cap_cmim w=12u l=12u
+* 4.1k is the 24k replica feed over nx=6, so base current errors cancel
+xrbp vb nip vss rppd w=0.5u l=7.67u
+xrbn vb nin vss rppd w=0.5u l=7.67u
+* resonates c_pi with the emitter inductor near 60 ghz
+xlbp nip bp ind l=160p
+xlbn nin bn ind l=160p
+
+* input pair
+* nx=6 carries 3 ma at the replica density of 0.5 ma per emitter
+xq1p c1p bp e1p vss npn13G2 Nx=6
+xq1n c1n bn e1n vss npn13G2 Nx=6
+* omega_t times le gives the 50 ohm input resistance
+xlep e1p vss ind l=35p
+xlen e1n vss ind l=35p
+
+* cascode
+* low current density in the upper device keeps v_ce of the lower one at ss_cold
+xq2p colp vcas c1p vss npn13G2 Nx=6
+xq2n coln vcas c1n vss npn13G2 Nx=6
+
+* collector load
+* tunes the collector with the output cap near 60 ghz
+xlc colp coln vdd ind_ct l=165p
+* 340 ohm shunt sets the output resistance for the match and holds the loaded q at 2
+xrcp vdd colp vss rppd w=1u l=1.05u
+xrcn vdd coln vss rppd w=1u l=1.05u
+* 24 ff series cap with the shunt inductor forms the 50 ohm output l-match
+xcoutp colp out_p cap_cmim w=4u l=4u
+xcoutn coln out_n cap_cmim w=4u l=4u
+* 20k holds each output at 0 v dc, because the node between this cap and the next
+* stage's coupling cap has no other dc path and leaves the operating point singular
+xrdcp out_p vss vss rppd w=0.5u l=38u
+xrdcn out_n vss vss rppd w=0.5u l=38u
+
+* local bypass
+xccas vcas vss cap_cmim w=20u l=20u
+xcvb vb vss cap_cmim w=10u l=10u
+
+* wiring estimate
+xwbp bp vss cparasitic c=3f
+xwbn bn vss cparasitic c=3f
+xwcp colp vss cparasitic c=5f
+xwcn coln vss cparasitic c=5f
+.ends lna

@@ -1,0 +1,60 @@
+* inductors come from the lumped models, the kit has none
+.include ../models/inductor.spice
+
+.subckt sign in_p in_n out_p out_n vb qb_p qb_n vdd vss
+
+* input coupling and base feed
+* 490 ff blocks dc and adds only 5 ohm of reactance at 60 ghz
+xcin_p in_p feed_p cap_cmim w=18u l=18u
+xcin_n in_n feed_n cap_cmim w=18u l=18u
+* 2.4k is the 24k replica feed over nx=10, so base current errors cancel
+xrb_p vb feed_p vss rppd w=0.5u l=4.6u
+xrb_n vb feed_n vss rppd w=0.5u l=4.6u
+* resonates c_pi with the emitter inductor near 60 ghz
+xlb_p feed_p base_p ind l=95p
+xlb_n feed_n base_n ind l=95p
+
+* transconductor
+* nx=10 at the replica density gives 5 ma, and the emitter inductor's series resistance trims it to about 4 ma
+xqg_p tail_p base_p emitter_p vss npn13G2 Nx=10
+xqg_n tail_n base_n emitter_n vss npn13G2 Nx=10
+* omega_t times le sets the 50 ohm input resistance
+xle_p emitter_p vss ind l=42p
+xle_n emitter_n vss ind l=42p
+
+* commutating quad
+* nx=5 keeps the current density low, so the transconductor keeps 0.45 v of v_ce at ss_cold
+xqa_p load_p qb_p tail_p vss npn13G2 Nx=5
+xqa_n load_n qb_p tail_n vss npn13G2 Nx=5
+xqb_p load_n qb_n tail_p vss npn13G2 Nx=5
+xqb_n load_p qb_n tail_n vss npn13G2 Nx=5
+* 600 ff holds the quad bases at rf ground
+xcqb_p qb_p vss cap_cmim w=20u l=20u
+xcqb_n qb_n vss cap_cmim w=20u l=20u
+
+* collector load and output match
+* tunes the collector with the output cap near 60 ghz
+xlc_p load_p vdd ind l=125p
+xlc_n load_n vdd ind l=125p
+* 270 ohm shunt sets the output resistance for the match and a loaded q near 2
+xrl_p load_p vdd vss rppd w=2u l=1.8u
+xrl_n load_n vdd vss rppd w=2u l=1.8u
+* 31 ff series cap with the shunt inductor forms the 50 ohm output l-match
+xcout_p load_p out_p cap_cmim w=4.5u l=4.5u
+xcout_n load_n out_n cap_cmim w=4.5u l=4.5u
+
+* local bypass
+* 150 ff keeps replica noise off the bases
+xcvb vb vss cap_cmim w=10u l=10u
+* 2.7 pf returns the load current at the cell
+xcdd1 vdd vss cap_cmim w=30u l=30u
+xcdd2 vdd vss cap_cmim w=30u l=30u
+
+* wiring estimate
+xwb_p base_p vss cparasitic c=3f
+xwb_n base_n vss cparasitic c=3f
+xwt_p tail_p vss cparasitic c=4f
+xwt_n tail_n vss cparasitic c=4f
+xwc_p load_p vss cparasitic c=6f
+xwc_n load_n vss cparasitic c=6f
+.ends sign

@@ -1,0 +1,138 @@
+"""Figures of the channel benches, read from the files that each deck writes.
+
+Run as `python3 -m gadwall.post BENCH [RUN_FOLDER]`, after the deck, from the project root.
+The run folder defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .codes import CODES, read_table
+from .figures import (flatness_db, gain_db, max_gap_deg, mu, noise_figure_db, phase_deg,
+                      rms_gain_error, rms_phase_error, state_errors)
+from .logs import check_log
+from .spdata import at_frequency, in_band, mixed_mode, read_wrdata
+
+CENTRE = 60e9
+BAND = (57e9, 64e9)
+TABLE = Path("tables/code_table.csv")
+
+
+def sdd21(network):
+    return network.s[:, 1, 0]
+
+
+def load(folder, code):
+    return mixed_mode(read_wrdata(folder / f"sp_{code}.txt"))
+
+
+def states(folder):
+    codes, targets = read_table(TABLE)
+    responses = np.array([sdd21(n)[at_frequency(n, CENTRE)]
+                          for n in (load(folder, code) for code in codes)])
+    gains = gain_db(responses)
+    errors = state_errors(phase_deg(responses), targets)
+    for state, (code, gain, error) in enumerate(zip(codes, gains, errors)):
+        print(f"# state {state:2d} code {code:2d} gain {gain:6.2f} dB error {error:+6.2f} deg")
+    return {
+        "s21_min_db": float(gains.min()),
+        "s21_max_db": float(gains.max()),
+        "rms_phase_deg": rms_phase_error(phase_deg(responses), targets),
+        "rms_gain_db": rms_gain_error(gains),
+    }
+
+
+def band(folder):
+    codes, targets = read_table(TABLE)
+    networks = [load(folder, code) for code in codes]
+    mask = in_band(networks[0], *BAND)
+    if any(not np.array_equal(n.f, networks[0].f) for n in networks):
+        raise MeasurementError(f"{folder}: the states were run at different frequencies")
+    responses = np.array([sdd21(n)[mask] for n in networks])
+    reflections = np.array([n.s[mask, 0, 0] for n in networks])
+    phases = phase_deg(responses)
+    rms_by_frequency = [rms_phase_error(phases[:, k], targets) for k in range(phases.shape[1])]
+    return {
+        "flatness_db": flatness_db(gain_db(responses)),
+        "s11_max_db": float(gain_db(reflections).max()),
+        "rms_phase_deg": float(max(rms_by_frequency)),
+        "gain_min_db": float(gain_db(responses).min()),
+    }
+
+
+def codes(folder):
+    networks = [load(folder, code) for code in range(CODES)]
+    mask = in_band(networks[0], *BAND)
+    at_centre = np.array([sdd21(n)[at_frequency(n, CENTRE)] for n in networks])
+    band_gain = np.array([gain_db(sdd21(n)[mask]) for n in networks])
+    with open(folder / "codes.csv", "w") as handle:
+        handle.write("code,phase_deg,gain_db\n")
+        for code, value in enumerate(at_centre):
+            handle.write(f"{code},{phase_deg(value):.4f},{gain_db(value):.4f}\n")
+    return {
+        "max_gap_deg": max_gap_deg(phase_deg(at_centre)),
+        "min_gain_db": float(band_gain.min()),
+        "phase_span_deg": 360.0 - max_gap_deg(phase_deg(at_centre)),
+    }
+
+
+def noise(folder):
+    codes, _ = read_table(TABLE)
+    figures = []
+    for code in codes:
+        path = folder / f"noise_{code}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        if data.shape[1] != 2 or len(data) != 1:
+            raise MeasurementError(f"{path}: expected one point of frequency and input noise")
+        if abs(data[0, 0] - CENTRE) > 1e6:
+            raise MeasurementError(f"{path}: noise taken at {data[0, 0]:g} Hz")
+        # ngspice writes inoise_spectrum in V/sqrt(Hz)
+        figures.append(float(noise_figure_db(data[0, 1] ** 2)))
+    return {"nf_max_db": max(figures), "nf_min_db": min(figures)}
+
+
+def stability(folder):
+    lowest = {}
+    for code in range(CODES):
+        network = load(folder, code)
+        if network.f[0] > 1.01e9 or network.f[-1] < 449e9:
+            raise MeasurementError(f"{network.name}: the sweep must run from 1 to 450 GHz")
+        lowest[code] = min(float(mu(network.s[:, :2, :2]).min()),
+                           float(mu(network.s[:, 2:, 2:]).min()))
+    worst = min(lowest, key=lowest.get)
+    print(f"# lowest mu at code {worst}")
+    return {"mu_min": lowest[worst]}
+
+
+BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise,
+           "stability": stability, "check": lambda folder: {}}
+
+
+def main(argv):
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python3 -m gadwall.post {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print(f"gadwall.post: no run folder {str(folder)!r}", file=sys.stderr)
+        return 2
+    try:
+        check_log(folder / "run.log")
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"gadwall.post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,156 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from gadwall import MeasurementError, post, table
+from gadwall.codes import read_table, split
+
+CASES = Path(__file__).parent / "cases"
+STEP = 360.0 / 64
+
+
+def write_through(path, gain_db, phase_deg, frequencies, sdd12=0.0, sdd22=0.0):
+    """A purely differential two-port in wrdata layout, with Sdd11 of 0.1."""
+    sdd21 = 10 ** (np.asarray(gain_db) / 20) * np.exp(1j * np.radians(phase_deg))
+    with open(path, "w") as handle:
+        for k, frequency in enumerate(frequencies):
+            s = np.zeros((4, 4), dtype=complex)
+            s[2, 0] = s[3, 1] = sdd21[k] / 2
+            s[2, 1] = s[3, 0] = -sdd21[k] / 2
+            s[0, 0] = s[1, 1] = 0.05
+            s[0, 1] = s[1, 0] = -0.05
+            s[0, 2] = s[1, 3] = sdd12 / 2
+            s[0, 3] = s[1, 2] = -sdd12 / 2
+            s[2, 2] = s[3, 3] = sdd22 / 2
+            s[2, 3] = s[3, 2] = -sdd22 / 2
+            handle.write(" ".join(f"{frequency:.10e} {v.real:.10e} {v.imag:.10e}"
+                                  for v in s.flatten()) + "\n")
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    shutil.copy(CASES / "clean.log", folder / "run.log")
+    monkeypatch.setattr(post, "TABLE", tmp_path / "code_table.csv")
+    return folder
+
+
+def fill_codes(folder, frequencies, gain=lambda code: np.full(3, 10.0), skew=0.0):
+    for code in range(64):
+        phases = np.full(len(frequencies), code * STEP + (skew if code % 2 else 0.0))
+        write_through(folder / f"sp_{code}.txt", gain(code), phases, frequencies)
+
+
+def test_codes_gap_and_gain(run):
+    frequencies = [57e9, 60e9, 64e9]
+    fill_codes(run, frequencies, gain=lambda code: np.array([9.0, 10.0, 8.0 if code == 5 else 9.5]))
+    figures = post.codes(run)
+    assert figures["max_gap_deg"] == pytest.approx(STEP)
+    assert figures["min_gain_db"] == pytest.approx(8.0)
+    rows = [line.split(",") for line in (run / "codes.csv").read_text().splitlines()[1:]]
+    assert float(rows[8][1]) == pytest.approx(8 * STEP, abs=1e-3)
+    assert float(rows[8][2]) == pytest.approx(10.0, abs=1e-3)
+
+
+def test_table_then_states_and_band(run, tmp_path):
+    frequencies = [57e9, 60e9, 64e9]
+    fill_codes(run, frequencies, gain=lambda code: np.array([9.0, 10.0 + (code % 3), 8.5]), skew=1.0)
+    post.codes(run)
+    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    codes, targets = read_table(tmp_path / "code_table.csv")
+    assert len(set(codes)) == 32
+    assert "compose table_codes values" in (tmp_path / "code_table.inc").read_text()
+
+    figures = post.states(run)
+    assert figures["rms_phase_deg"] == pytest.approx(0.0, abs=0.01)
+    chosen_gains = 10.0 + (codes % 3)
+    assert figures["s21_min_db"] == pytest.approx(chosen_gains.min())
+    assert figures["rms_gain_db"] == pytest.approx(np.std(chosen_gains))
+
+    figures = post.band(run)
+    assert figures["flatness_db"] == pytest.approx(chosen_gains.max() - 8.5)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.1))
+
+
+def test_transient_operating_point_fails(run, capsys):
+    shutil.copy(CASES / "transient_op.log", run / "run.log")
+    fill_codes(run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(run)]) == 1
+    assert "transient" in capsys.readouterr().err
+
+
+def test_missing_code_fails(run):
+    fill_codes(run, [57e9, 60e9, 64e9])
+    (run / "sp_17.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.codes(run)
+
+
+def test_truncated_code_fails(run):
+    fill_codes(run, [57e9, 60e9, 64e9])
+    shutil.copy(CASES / "truncated.txt", run / "sp_3.txt")
+    assert post.main(["codes", str(run)]) == 1
+
+
+def test_stability_needs_the_whole_sweep(run):
+    fill_codes(run, [57e9, 60e9, 64e9])
+    with pytest.raises(MeasurementError):
+        post.stability(run)
+
+
+def test_stability_picks_the_lowest_mu_in_both_orders(run):
+    frequencies = np.linspace(1e9, 450e9, 4)
+    # sdd11 = sdd22 = 0.1, sdd21 = 4 and sdd12 = 0.05 on one code, sdd12 = 0 elsewhere
+    delta = 0.1 * 0.1 - 0.05 * 4.0
+    expected = (1 - 0.01) / (abs(0.1 - delta * 0.1) + 0.05 * 4.0)
+    for low in (3, 60):
+        for code in range(64):
+            write_through(run / f"sp_{code}.txt", np.full(4, 20 * np.log10(4.0)), np.zeros(4),
+                          frequencies, sdd12=0.05 if code == low else 0.0, sdd22=0.1)
+        assert post.stability(run)["mu_min"] == pytest.approx(expected)
+
+
+def test_noise_worst_state_in_both_orders(run, tmp_path):
+    fill_codes(run, [57e9, 60e9, 64e9])
+    post.codes(run)
+    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    codes, _ = read_table(tmp_path / "code_table.csv")
+    unit = 4 * 1.380649e-23 * 290 * 100
+    for order in (1, -1):
+        for rank, code in enumerate(codes[::order]):
+            density = unit * (9.0 if rank == 0 else 1.0)
+            (run / f"noise_{code}.txt").write_text(f"6.0e10 {np.sqrt(density):.9e}\n")
+        figures = post.noise(run)
+        assert figures["nf_max_db"] == pytest.approx(10.0)
+        assert figures["nf_min_db"] == pytest.approx(10 * np.log10(2))
+
+
+def test_noise_at_wrong_frequency_fails(run, tmp_path):
+    fill_codes(run, [57e9, 60e9, 64e9])
+    post.codes(run)
+    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    for code in read_table(tmp_path / "code_table.csv")[0]:
+        (run / f"noise_{code}.txt").write_text("6.1e10 1e-18\n")
+    with pytest.raises(MeasurementError):
+        post.noise(run)
+
+
+def test_bad_tables_fail(tmp_path):
+    path = tmp_path / "code_table.csv"
+    path.write_text("# x\nstate,target_deg,sign,code,phase_deg\n0,0.0,0,3,0.0\n")
+    with pytest.raises(MeasurementError):
+        read_table(path)
+    path.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{k},{k * 11.25},2,0\n" for k in range(32)))
+    with pytest.raises(MeasurementError):
+        read_table(path)
+
+
+def test_code_split():
+    assert split(37) == (1, 5)
+    assert split(5) == (0, 5)
+    with pytest.raises(MeasurementError):
+        split(64)
