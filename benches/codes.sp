@@ -26,6 +26,7 @@ while k < length(all_codes)
   alter vcode dc = $&n
   sp lin 15 57e9 64e9
   wrdata sp_{$&n}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
+  destroy
   setplot const
   let k = k + 1
 end

@@ -26,6 +26,8 @@ let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1p.qnpn13g2[ic]
 echo "ic_buffer_p_ma = $&ic_stage"
 let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1n.qnpn13g2[ic]
 echo "ic_buffer_n_ma = $&ic_stage"
+let port_dc = 1e6 * vecmax(abs(v(rfin_p)) + abs(v(rfin_n)) + abs(v(rfout_p)) + abs(v(rfout_n))) / 50
+echo "port_dc_ua = $&port_dc"
 
 tran 0.2p 1.5n
 let out = abs(v(rfout_p) - v(rfout_n))

@@ -33,6 +33,7 @@ while k < length(table_codes)
   alter vcode dc = $&n
   noise v(rfout_p, rfout_n) vin lin 1 60e9 60e9
   wrdata noise_{$&const.n}.txt inoise_spectrum
+  destroy
   setplot const
   let k = k + 1
 end

@@ -25,6 +25,8 @@ let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1p.qnpn13g2[ic]
 echo "ic_buffer_p_ma = $&ic_stage"
 let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1n.qnpn13g2[ic]
 echo "ic_buffer_n_ma = $&ic_stage"
+let port_dc = 1e6 * vecmax(abs(v(rfin_p)) + abs(v(rfin_n)) + abs(v(rfout_p)) + abs(v(rfout_n))) / 50
+echo "port_dc_ua = $&port_dc"
 
 * codes 0, 31, 63 and 32 for 5 ns each, changed with 20 ps edges
 alter @vcode[pwl] = [ 0 0 5n 0 5.02n 31 10n 31 10.02n 63 15n 63 15.02n 32 20n 32 ]

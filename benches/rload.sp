@@ -6,7 +6,7 @@ rload unit varactor and the load in the rtps
 * unit varactor, same geometry as one rload unit
 vugate ugate 0 dc {vdd_drv} ac 1
 vuctrl uctrl 0 dc 0
-xunit uctrl ugate uctrl 0 sg13_lv_nmos w=1.4u l=0.3u ng=1 rfmode=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+xunit uctrl ugate uctrl 0 sg13_lv_nmos w=0.75u l=0.3u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * rtps with 50 ohm ports
 vdrv vdd_drv 0 dc {vdd_drv}

@@ -21,7 +21,7 @@ xdrvp4 ctrl4 code4 vdd_drv vdd_drv sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.
 
 * varactor arm p
 * l of 0.3 um gives a c_max/c_min ratio near 3.7 and one finger keeps q up in the rf card
-* w of 0.75 um gives about 3 fF of swing per unit, which holds the phase step at resonance
+* w of 0.75 um gives about 3.7 fF of swing per unit, which holds the phase step at resonance
 * under 10 deg, since the load conductance there steepens the phase slope
 xvp0_0 ctrl0 gate_p ctrl0 vss sg13_lv_nmos w=0.75u l=0.3u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
 xvp1_0 ctrl1 gate_p ctrl1 vss sg13_lv_nmos w=0.75u l=0.3u ng=1 rfmode=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u

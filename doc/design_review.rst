@@ -48,7 +48,8 @@ names the bench or run that covers the finding.
      - Two inverters per bit give C_min for a code bit of 1, so a model written from the pin
        table maps code n onto 31 - n (106 degrees RMS).
      - One inverter per bit, and a code bit of 1 gives C_max.
-     - The rload bench shows the capacitance rising with each bit, and the model row.
+     - The rtps bench prints the phase of each code, which falls steadily as the code and the
+       capacitance rise. The model row also covers it once the model is built.
    * - DR6
      - serious
      - sg13_lv varactors give a capacitance ratio of 1.5 at L = 0.13 um and need about
