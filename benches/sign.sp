@@ -1,4 +1,7 @@
 sign stage testbench
+.include models/inductor.spice
+.include models/hybrid.spice
+.include circuit/rtps.spice
 
 .param sign_level=0
 
@@ -21,6 +24,21 @@ v1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 v2 in_n 0 dc 0 ac 0 portnum 2 z0 50
 v3 out_p 0 dc 0 ac 0 portnum 3 z0 50
 v4 out_n 0 dc 0 ac 0 portnum 4 z0 50
+
+* loaded copy, the sign stage drives the rtps at code 0, ports at the sign input and the rtps output
+iref_load 0 iref_load dc 100u
+xbias_load iref_load vdd 0 vb_lna_load vb_sign_load vb_buf_load vcas_load itail_load bias
+xdrv_load sign vdd vdd_drv 0 itail_load qb_p_load qb_n_load signdrv
+xsign_load load_in_p load_in_n load_mid_p load_mid_n vb_sign_load qb_p_load qb_n_load vdd 0 sign
+xwire_load_p load_mid_p 0 cparasitic c=4f
+xwire_load_n load_mid_n 0 cparasitic c=4f
+xrtps_load load_mid_p load_mid_n load_out_p load_out_n code code code code code vdd_drv 0 rtps
+vcode code_source 0 dc 0
+rcode code_source code 1k
+v5 load_in_p 0 dc 0 ac 0 portnum 5 z0 50
+v6 load_in_n 0 dc 0 ac 0 portnum 6 z0 50
+v7 load_out_p 0 dc 0 ac 0 portnum 7 z0 50
+v8 load_out_n 0 dc 0 ac 0 portnum 8 z0 50
 
 .control
 * a failed operating point must stop the run, not fall back to a transient
@@ -86,12 +104,18 @@ while state < 2
   let peak_ghz = vecmax((gain_db ge gain_peak) * real(frequency))/1e9
   let s11_max = vecmax(s11_band)
   let s22_max = vecmax(s22_band)
+  let loaded_db = db((s_7_5 - s_7_6 - s_8_5 + s_8_6)/2)
+  let loaded_s11_db = db((s_5_5 - s_5_6 - s_6_5 + s_6_6)/2)
+  let loaded_60 = loaded_db[59]
+  let loaded_s11_max = vecmax(loaded_s11_db[56,63])
 
   if state = 0
     echo "sign_gain0_db = $&gain_60"
     echo "sign_gain_min0_db = $&gain_min"
     echo "sign_peak0_db = $&gain_peak"
     echo "sign_peak0_ghz = $&peak_ghz"
+    echo "sign_rtps_gain0_db = $&loaded_60"
+    echo "sign_loaded_s11_max0_db = $&loaded_s11_max"
     set gain0 = "$&gain_60"
     set phase0 = "$&phase_60"
     set s11_0 = "$&s11_max"
@@ -101,6 +125,8 @@ while state < 2
     echo "sign_gain_min1_db = $&gain_min"
     echo "sign_peak1_db = $&gain_peak"
     echo "sign_peak1_ghz = $&peak_ghz"
+    echo "sign_rtps_gain1_db = $&loaded_60"
+    echo "sign_loaded_s11_max1_db = $&loaded_s11_max"
     set gain1 = "$&gain_60"
     set phase1 = "$&phase_60"
     set s11_1 = "$&s11_max"
