@@ -38,13 +38,20 @@ fixed-seed mismatch samples at each corner.
 | widest gap of the 64 codes at 60 GHz | at most 11.25 deg | 9.8 deg | tt only | met |
 | lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 14.4 dB | 6.5 dB (ss_hot) | met |
 | lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | met |
-| ringing after an input kick (ratio) | at most 0.01 | | 1.8e-8 (ff_cold) | met |
 | RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.7 deg | 9.7 deg (ss_hot) | unmet |
 | input P1dB at 60 GHz (stretch) | at least -25 dBm | -21.9 dBm | tt only | met |
 | model against transistors | at most 1.5 deg | | | not built |
 
+The project's own rows in signoff/channel.toml are met at every corner. The lowest V_CE of a
+lower HBT is 0.48 V (sign transconductor, ss_cold) against 0.45 V. The RTPS range is at least
+184 degrees (ss_cold) against 180 degrees, the iref pin stays at or below 0.84 V, and the
+ringing ratio after an input kick at ff_cold is 1.8e-8. The hybrid and rtps benches are not
+used by any row, so signoff does not run them. They run by hand with
+`signoff sim signoff/channel.toml hybrid` (or rtps).
+
 The lowest mu lies at 1 GHz, where the coupling caps leave the channel close to an open at
-both ports. From 200 to 450 GHz mu stays above 1.19.
+both ports. From 200 to 451 GHz mu stays at 1.17 or more at every corner (1.175 at ff_cold), from the
+stability runs of the same sign-off.
 
 The RTPS limits two rows. The sg13_lv_nmos varactors of the kit's RF model have a Q of only 3
 to 7 at 60 GHz, so the RTPS loss ranges from about 3.7 dB to 11 dB over the codes and the gain
