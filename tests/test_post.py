@@ -33,7 +33,7 @@ def write_through(path, gain_db, phase_deg, frequencies, sdd12=0.0, sdd22=0.0):
 def run(tmp_path, monkeypatch):
     folder = tmp_path / "run"
     folder.mkdir()
-    shutil.copy(CASES / "clean.log", folder / "run.log")
+    shutil.copy(CASES / "clean_log.txt", folder / "run.log")
     monkeypatch.setattr(post, "TABLE", tmp_path / "code_table.csv")
     return folder
 
@@ -76,7 +76,7 @@ def test_table_then_states_and_band(run, tmp_path):
 
 
 def test_transient_operating_point_fails(run, capsys):
-    shutil.copy(CASES / "transient_op.log", run / "run.log")
+    shutil.copy(CASES / "transient_op_log.txt", run / "run.log")
     fill_codes(run, [57e9, 60e9, 64e9])
     assert post.main(["codes", str(run)]) == 1
     assert "transient" in capsys.readouterr().err
