@@ -1,17 +1,43 @@
+SHELL = /bin/bash
 SIGNOFF ?= signoff
-PYTHON ?= python3
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 CONFIG = signoff/channel.toml
 TYPICAL = --corner tt --samples 0
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test unit signoff channel table cases
+# the benches' post scripts call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-test: unit signoff
+.PHONY: test unit signoff channel table cases layout picture crossings loads
 
-unit:
+test: unit layout signoff
+
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
+	$(SIGNOFF) run signoff/rload.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# rload drawn in magic, magic's extraction and the netlist it signs off with
+# -D signing= makes signoff extract give magic's own netlist instead of the signing one
+layout: $(VENV)/ready
+	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "layout needs PYTHON_EXE, a python with the klayout module" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/rload.py
+	$(SIGNOFF) extract signoff/rload.toml rload -D signing= --out build/layout/extract --to build/layout/magic
+	$(PYTHON) layout/tank.py build/layout/magic/rload.spice circuit/rload.spice \
+	  build/layout/tank_wire.txt build/layout/rload.spice
+
+# the layout picture of the README, committed
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py
 
 MAIN = codes states band noise power
 RESULTS = $(foreach bench,$(MAIN),build/signoff/channel.sim.$(bench)/spec/table.md)
@@ -19,7 +45,7 @@ RESULTS = $(foreach bench,$(MAIN),build/signoff/channel.sim.$(bench)/spec/table.
 # the channel at typical over the 64 codes, with its results table
 # signoff sim exits 1 on a missed row too, so a bench that did not run is found as
 # "not measured" in its table instead
-channel:
+channel: $(VENV)/ready
 	@for bench in $(MAIN); do $(SIGNOFF) sim $(CONFIG) $$bench $(TYPICAL); done; true
 	@echo
 	@head -n 2 $(firstword $(RESULTS))
@@ -27,10 +53,24 @@ channel:
 	@! grep -q "not measured" $(RESULTS)
 
 # code table from the channel at typical
-table:
+table: $(VENV)/ready
 	$(SIGNOFF) sim $(CONFIG) codes $(TYPICAL)
 	$(PYTHON) -m gadwall.table build/signoff/channel.sim.codes/spec/codes/tt/codes.csv \
-	  "the codes bench at tt, schematic"
+	  "the codes bench at tt, with the extracted rload"
 
-cases:
+# load loss of every code at tt, the schematic rload beside the extracted one
+loads: $(VENV)/ready layout
+	-$(SIGNOFF) sim $(CONFIG) rload $(TYPICAL) --schematic --out build/loads/schematic
+	-$(SIGNOFF) sim $(CONFIG) rload $(TYPICAL) --out build/loads/extracted
+	@echo "schematic | extracted"
+	@paste -d '|' <(grep '^# code' build/loads/schematic/spec/rload/tt/post.log) \
+	  <(grep '^# code' build/loads/extracted/spec/rload/tt/post.log)
+
+# each block bench once at the crossings of the specification's ranges, outside the sign-off
+crossings: $(VENV)/ready layout
+	-$(SIGNOFF) sim sweeps/crossings.toml bias lna sign buffer rload states --samples 0 \
+	  --out build/crossings
+	$(PYTHON) -m gadwall.crossings sweeps/crossings.toml build/crossings doc/crossings.rst
+
+cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py
