@@ -31,8 +31,9 @@ optran 1 1 1 0 1u 0
 
 * operating point
 op
-let buffer_ic_p = @q.xdut.xq1p.qnpn13g2[ic]
-let buffer_ic_n = @q.xdut.xq1n.qnpn13g2[ic]
+* the emitter inductor carries the whole side, however many units the pair is split into
+let buffer_ic_p = abs(l.xdut.xlep.l1#branch)
+let buffer_ic_n = abs(l.xdut.xlen.l1#branch)
 let buffer_ic_cascode_p = @q.xdut.xq2p.qnpn13g2[ic]
 let buffer_ic_cascode_n = @q.xdut.xq2n.qnpn13g2[ic]
 let buffer_vce_min = min(v(xdut.c1p) - v(xdut.e1p), v(xdut.c1n) - v(xdut.e1n))
@@ -67,8 +68,16 @@ let buffer_gain_db = gain_db[12]
 let buffer_gain_min_db = vecmin(gain_db)
 let buffer_s11_max_db = vecmax(s11_db)
 let buffer_s22_max_db = vecmax(s22_db)
+let buffer_gain_57_db = gain_db[0]
+let buffer_gain_60_db = gain_db[12]
+let buffer_gain_64_db = gain_db[28]
+let buffer_gain_spread_db = vecmax(gain_db) - buffer_gain_min_db
 echo "buffer_gain_db = $&buffer_gain_db"
 echo "buffer_gain_min_db = $&buffer_gain_min_db"
+echo "buffer_gain_57_db = $&buffer_gain_57_db"
+echo "buffer_gain_60_db = $&buffer_gain_60_db"
+echo "buffer_gain_64_db = $&buffer_gain_64_db"
+echo "buffer_gain_spread_db = $&buffer_gain_spread_db"
 echo "buffer_s11_max_db = $&buffer_s11_max_db"
 echo "buffer_s22_max_db = $&buffer_s22_max_db"
 

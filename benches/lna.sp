@@ -53,8 +53,9 @@ optran 1 1 1 0 1u 0
 
 * operating point of the loaded copy
 op
-let lna_ic_p = @q.xlna_load.xq1p.qnpn13g2[ic]
-let lna_ic_n = @q.xlna_load.xq1n.qnpn13g2[ic]
+* the emitter inductor carries the whole side, however many units the pair is split into
+let lna_ic_p = abs(l.xlna_load.xlep.l1#branch)
+let lna_ic_n = abs(l.xlna_load.xlen.l1#branch)
 let lna_ic_cascode_p = @q.xlna_load.xq2p.qnpn13g2[ic]
 let lna_ic_cascode_n = @q.xlna_load.xq2n.qnpn13g2[ic]
 let lna_vce_min = min(v(xlna_load.c1p) - v(xlna_load.e1p), v(xlna_load.c1n) - v(xlna_load.e1n))
@@ -90,10 +91,16 @@ let lna_gain_50_db = gain_50_db[12]
 let lna_s22_max_db = vecmax(s22_db)
 let lna_s11_max_db = vecmax(s11_db)
 let lna_sign_gain_db = chain_db[12]
+let lna_sign_gain_57_db = chain_db[0]
+let lna_sign_gain_64_db = chain_db[28]
+let lna_sign_gain_spread_db = vecmax(chain_db) - vecmin(chain_db)
 echo "lna_gain_50_db = $&lna_gain_50_db"
 echo "lna_s22_max_db = $&lna_s22_max_db"
 echo "lna_s11_max_db = $&lna_s11_max_db"
 echo "lna_sign_gain_db = $&lna_sign_gain_db"
+echo "lna_sign_gain_57_db = $&lna_sign_gain_57_db"
+echo "lna_sign_gain_64_db = $&lna_sign_gain_64_db"
+echo "lna_sign_gain_spread_db = $&lna_sign_gain_spread_db"
 
 * transducer gain into the sign input, the source has 1 v across 100 ohm
 ac lin 29 57e9 64e9
@@ -102,9 +109,17 @@ let gain_db = 10*log10(delivered*8*100)
 let lna_gain_db = gain_db[12]
 let lna_gain_min_db = vecmin(gain_db)
 let lna_gain_max_db = vecmax(gain_db)
+let lna_gain_57_db = gain_db[0]
+let lna_gain_60_db = gain_db[12]
+let lna_gain_64_db = gain_db[28]
+let lna_gain_spread_db = lna_gain_max_db - lna_gain_min_db
 echo "lna_gain_db = $&lna_gain_db"
 echo "lna_gain_min_db = $&lna_gain_min_db"
 echo "lna_gain_max_db = $&lna_gain_max_db"
+echo "lna_gain_57_db = $&lna_gain_57_db"
+echo "lna_gain_60_db = $&lna_gain_60_db"
+echo "lna_gain_64_db = $&lna_gain_64_db"
+echo "lna_gain_spread_db = $&lna_gain_spread_db"
 
 * noise at 60 ghz, at the sign input and at the sign output
 noise v(noise_mid_p, noise_mid_n) vsource lin 1 60e9 60e9

@@ -32,7 +32,7 @@ xdrv_load sign vdd vdd_drv 0 itail_load qb_p_load qb_n_load signdrv
 xsign_load load_in_p load_in_n load_mid_p load_mid_n vb_sign_load qb_p_load qb_n_load vdd 0 sign
 xwire_load_p load_mid_p 0 cparasitic c=4f
 xwire_load_n load_mid_n 0 cparasitic c=4f
-xrtps_load load_mid_p load_mid_n load_out_p load_out_n code code code code code vdd_drv 0 rtps
+xrtps_load load_mid_p load_mid_n load_out_p load_out_n code code code code code vdd vdd_drv 0 rtps
 vcode code_source 0 dc 0
 rcode code_source code 1k
 v5 load_in_p 0 dc 0 ac 0 portnum 5 z0 50
@@ -55,8 +55,9 @@ while state < 2
   op
   let qb_split = v(qb_p) - v(qb_n)
   if state = 0
-    let sign_ic_gm_p_ma = 1e3*@q.xdut.xqg_p.qnpn13g2[ic]
-    let sign_ic_gm_n_ma = 1e3*@q.xdut.xqg_n.qnpn13g2[ic]
+    * the emitter inductor carries the whole side, however many units the pair is split into
+    let sign_ic_gm_p_ma = 1e3*abs(l.xdut.xle_p.l1#branch)
+    let sign_ic_gm_n_ma = 1e3*abs(l.xdut.xle_n.l1#branch)
     let sign_ic_quad_p_ma = 1e3*(@q.xdut.xqa_p.qnpn13g2[ic] + @q.xdut.xqb_n.qnpn13g2[ic])
     let sign_ic_quad_n_ma = 1e3*(@q.xdut.xqa_n.qnpn13g2[ic] + @q.xdut.xqb_p.qnpn13g2[ic])
     let sign_supply_ma = -1e3*i(vdd_sign)
@@ -100,6 +101,9 @@ while state < 2
   let s11_band = s11_db[56,63]
   let s22_band = s22_db[56,63]
   let gain_min = vecmin(gain_band)
+  let gain_57 = gain_db[56]
+  let gain_64 = gain_db[63]
+  let gain_spread = vecmax(gain_band) - gain_min
   let gain_peak = vecmax(gain_db)
   let peak_ghz = vecmax((gain_db ge gain_peak) * real(frequency))/1e9
   let s11_max = vecmax(s11_band)
@@ -112,22 +116,30 @@ while state < 2
   if state = 0
     echo "sign_gain0_db = $&gain_60"
     echo "sign_gain_min0_db = $&gain_min"
+    echo "sign_gain0_57_db = $&gain_57"
+    echo "sign_gain0_64_db = $&gain_64"
+    echo "sign_gain0_spread_db = $&gain_spread"
     echo "sign_peak0_db = $&gain_peak"
     echo "sign_peak0_ghz = $&peak_ghz"
     echo "sign_rtps_gain0_db = $&loaded_60"
     echo "sign_loaded_s11_max0_db = $&loaded_s11_max"
     set gain0 = "$&gain_60"
+    set spread0 = "$&gain_spread"
     set phase0 = "$&phase_60"
     set s11_0 = "$&s11_max"
     set s22_0 = "$&s22_max"
   else
     echo "sign_gain1_db = $&gain_60"
     echo "sign_gain_min1_db = $&gain_min"
+    echo "sign_gain1_57_db = $&gain_57"
+    echo "sign_gain1_64_db = $&gain_64"
+    echo "sign_gain1_spread_db = $&gain_spread"
     echo "sign_peak1_db = $&gain_peak"
     echo "sign_peak1_ghz = $&peak_ghz"
     echo "sign_rtps_gain1_db = $&loaded_60"
     echo "sign_loaded_s11_max1_db = $&loaded_s11_max"
     set gain1 = "$&gain_60"
+    set spread1 = "$&gain_spread"
     set phase1 = "$&phase_60"
     set s11_1 = "$&s11_max"
     set s22_1 = "$&s22_max"
@@ -153,11 +165,13 @@ let sign_phase_split_deg = phase_split - 360*floor(phase_split/360)
 let sign_s11_max_db = max($s11_0, $s11_1)
 let sign_s22_max_db = max($s22_0, $s22_1)
 let sign_nf_db = max($nf0, $nf1)
+let sign_gain_spread_db = max($spread0, $spread1)
 echo "sign_gain_split_db = $&sign_gain_split_db"
 echo "sign_phase_split_deg = $&sign_phase_split_deg"
 echo "sign_s11_max_db = $&sign_s11_max_db"
 echo "sign_s22_max_db = $&sign_s22_max_db"
 echo "sign_nf_db = $&sign_nf_db"
+echo "sign_gain_spread_db = $&sign_gain_spread_db"
 .endc
 
 .end

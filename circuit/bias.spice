@@ -1,32 +1,81 @@
 .subckt bias iref vdd vss vb_lna vb_sign vb_buf vcas itail_sign
 
 * reference diode
-* no beta helper, so iref sits one v_be up and bias has no loop
-xqref iref iref vss vss npn13G2 Nx=1
+* the kit draws its area spread per instance, so the reference is eight units that average it,
+* and 0.12 v across each emitter resistor cuts what is left about five times
+xqref_1 iref iref eref_1 vss npn13G2 Nx=1
+xqref_2 iref iref eref_2 vss npn13G2 Nx=1
+xqref_3 iref iref eref_3 vss npn13G2 Nx=1
+xqref_4 iref iref eref_4 vss npn13G2 Nx=1
+xqref_5 iref iref eref_5 vss npn13G2 Nx=1
+xqref_6 iref iref eref_6 vss npn13G2 Nx=1
+xqref_7 iref iref eref_7 vss npn13G2 Nx=1
+xqref_8 iref iref eref_8 vss npn13G2 Nx=1
+xrref_1 eref_1 vss vss rppd w=0.5u l=18.4u
+xrref_2 eref_2 vss vss rppd w=0.5u l=18.4u
+xrref_3 eref_3 vss vss rppd w=0.5u l=18.4u
+xrref_4 eref_4 vss vss rppd w=0.5u l=18.4u
+xrref_5 eref_5 vss vss rppd w=0.5u l=18.4u
+xrref_6 eref_6 vss vss rppd w=0.5u l=18.4u
+xrref_7 eref_7 vss vss rppd w=0.5u l=18.4u
+xrref_8 eref_8 vss vss rppd w=0.5u l=18.4u
 
 * pmos reference
-xqm pref iref vss vss npn13G2 Nx=1
-* long channel for matching, the copies below scale width only
-xpref pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.76p ps=8.68u pd=8.76u
+* same units and resistors as the diode, 1:1
+xqm_1 pref iref em_1 vss npn13G2 Nx=1
+xqm_2 pref iref em_2 vss npn13G2 Nx=1
+xqm_3 pref iref em_3 vss npn13G2 Nx=1
+xqm_4 pref iref em_4 vss npn13G2 Nx=1
+xqm_5 pref iref em_5 vss npn13G2 Nx=1
+xqm_6 pref iref em_6 vss npn13G2 Nx=1
+xqm_7 pref iref em_7 vss npn13G2 Nx=1
+xqm_8 pref iref em_8 vss npn13G2 Nx=1
+xrm_1 em_1 vss vss rppd w=0.5u l=18.4u
+xrm_2 em_2 vss vss rppd w=0.5u l=18.4u
+xrm_3 em_3 vss vss rppd w=0.5u l=18.4u
+xrm_4 em_4 vss vss rppd w=0.5u l=18.4u
+xrm_5 em_5 vss vss rppd w=0.5u l=18.4u
+xrm_6 em_6 vss vss rppd w=0.5u l=18.4u
+xrm_7 em_7 vss vss rppd w=0.5u l=18.4u
+xrm_8 em_8 vss vss rppd w=0.5u l=18.4u
+* w/l of 24 leaves xqm 0.6 v of v_ce at ss_hot, the copies below scale width only
+xpref pref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.56p ps=52.08u pd=52.56u
 
 * pmos copies
-* 5.75x gives 0.53 ma, which puts the lna at 3 ma with its lower v_ce and cooler junction
-xplna1 vb_lna pref vdd vdd sg13_lv_pmos w=23u l=1u ng=10 as=3.91p ad=4.37p ps=49.91u pd=50.37u
-* 5x for the sign replica, 0.47 ma
-xpsig1 vb_sign pref vdd vdd sg13_lv_pmos w=20u l=1u ng=10 as=3.4p ad=3.8p ps=43.4u pd=43.8u
-* 6x gives 0.55 ma, which puts the buffer at 5 ma
-xpbuf1 vb_buf pref vdd vdd sg13_lv_pmos w=24u l=1u ng=10 as=4.08p ad=4.56p ps=52.08u pd=52.56u
+* 5.33x per replica unit puts the lna at 3 ma
+xplna1 vb_lna pref vdd vdd sg13_lv_pmos w=768u l=1u ng=256 as=130.6p ad=145.9p ps=1666.6u pd=1681.9u
+* 4.62x per unit for the sign replica
+xpsig1 vb_sign pref vdd vdd sg13_lv_pmos w=666u l=1u ng=222 as=113.2p ad=126.5p ps=1445.2u pd=1458.5u
+* 5.62x per unit puts the buffer at 5 ma
+xpbuf1 vb_buf pref vdd vdd sg13_lv_pmos w=810u l=1u ng=270 as=137.7p ad=153.9p ps=1757.7u pd=1773.9u
 * 2x into the sign steering tail
-xptail itail_sign pref vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=1.36p ad=1.52p ps=17.36u pd=17.52u
+xptail itail_sign pref vdd vdd sg13_lv_pmos w=48u l=1u ng=16 as=8.16p ad=9.12p ps=104.16u pd=105.12u
 
 * replicas
-* nx=1 with a 24k base feed, an rf device of nx=n takes 24k/n
-xqlna vb_lna blna vss vss npn13G2 Nx=1
-xrlna vb_lna blna vss rppd w=0.5u l=46u
-xqsig vb_sign bsig vss vss npn13G2 Nx=1
-xrsig vb_sign bsig vss rppd w=0.5u l=46u
-xqbuf vb_buf bbuf vss vss npn13G2 Nx=1
-xrbuf vb_buf bbuf vss rppd w=0.5u l=46u
+* 6 nx=1 units share a 24k/6 base feed, as the lna devices share 24k over their unit count
+xqlna_1 vb_lna blna vss vss npn13G2 Nx=1
+xqlna_2 vb_lna blna vss vss npn13G2 Nx=1
+xqlna_3 vb_lna blna vss vss npn13G2 Nx=1
+xqlna_4 vb_lna blna vss vss npn13G2 Nx=1
+xqlna_5 vb_lna blna vss vss npn13G2 Nx=1
+xqlna_6 vb_lna blna vss vss npn13G2 Nx=1
+xrlna vb_lna blna vss rppd w=0.5u l=7.67u
+* 6 nx=1 units share a 24k/6 base feed, as the sign devices share 24k over their unit count
+xqsig_1 vb_sign bsig vss vss npn13G2 Nx=1
+xqsig_2 vb_sign bsig vss vss npn13G2 Nx=1
+xqsig_3 vb_sign bsig vss vss npn13G2 Nx=1
+xqsig_4 vb_sign bsig vss vss npn13G2 Nx=1
+xqsig_5 vb_sign bsig vss vss npn13G2 Nx=1
+xqsig_6 vb_sign bsig vss vss npn13G2 Nx=1
+xrsig vb_sign bsig vss rppd w=0.5u l=7.67u
+* 6 nx=1 units share a 24k/6 base feed, as the buffer devices share 24k over their unit count
+xqbuf_1 vb_buf bbuf vss vss npn13G2 Nx=1
+xqbuf_2 vb_buf bbuf vss vss npn13G2 Nx=1
+xqbuf_3 vb_buf bbuf vss vss npn13G2 Nx=1
+xqbuf_4 vb_buf bbuf vss vss npn13G2 Nx=1
+xqbuf_5 vb_buf bbuf vss vss npn13G2 Nx=1
+xqbuf_6 vb_buf bbuf vss vss npn13G2 Nx=1
+xrbuf vb_buf bbuf vss rppd w=0.5u l=7.67u
 
 * cascode bases
 * vcas follows vdd, 165 ohm keeps the cascode base current drop below 10 mv

@@ -11,34 +11,52 @@ xcinn in_n nin cap_cmim w=12u l=12u
 * rtps output cap has no other dc path and leaves the operating point singular
 xrdcp in_p vss vss rppd w=0.5u l=38u
 xrdcn in_n vss vss rppd w=0.5u l=38u
-* 2.4k is the 24k replica feed over nx=10, so base current errors cancel
+* 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
 xrbp vb nip vss rppd w=0.5u l=4.6u
 xrbn vb nin vss rppd w=0.5u l=4.6u
-* resonates c_pi with the emitter inductor near 60 ghz
-xlbp nip bp ind l=130p
-xlbn nin bn ind l=130p
+* resonates c_pi with the emitter inductor near 62 ghz, above the band centre
+xlbp nip bp ind l=121p
+xlbn nin bn ind l=121p
 
 * input pair
-* nx=10 carries 5 ma at the replica density
-xq1p c1p bp e1p vss npn13G2 Nx=10
-xq1n c1n bn e1n vss npn13G2 Nx=10
+* ten nx=1 units a side carry 5 ma at the replica density, and spread their area one by one
+xq1p c1p bp e1p vss npn13G2 Nx=1
+xq1p_2 c1p bp e1p vss npn13G2 Nx=1
+xq1p_3 c1p bp e1p vss npn13G2 Nx=1
+xq1p_4 c1p bp e1p vss npn13G2 Nx=1
+xq1p_5 c1p bp e1p vss npn13G2 Nx=1
+xq1p_6 c1p bp e1p vss npn13G2 Nx=1
+xq1p_7 c1p bp e1p vss npn13G2 Nx=1
+xq1p_8 c1p bp e1p vss npn13G2 Nx=1
+xq1p_9 c1p bp e1p vss npn13G2 Nx=1
+xq1p_10 c1p bp e1p vss npn13G2 Nx=1
+xq1n c1n bn e1n vss npn13G2 Nx=1
+xq1n_2 c1n bn e1n vss npn13G2 Nx=1
+xq1n_3 c1n bn e1n vss npn13G2 Nx=1
+xq1n_4 c1n bn e1n vss npn13G2 Nx=1
+xq1n_5 c1n bn e1n vss npn13G2 Nx=1
+xq1n_6 c1n bn e1n vss npn13G2 Nx=1
+xq1n_7 c1n bn e1n vss npn13G2 Nx=1
+xq1n_8 c1n bn e1n vss npn13G2 Nx=1
+xq1n_9 c1n bn e1n vss npn13G2 Nx=1
+xq1n_10 c1n bn e1n vss npn13G2 Nx=1
 * omega_t times le gives the 50 ohm input resistance
-xlep e1p vss ind l=40p
-xlen e1n vss ind l=40p
+xlep e1p vss ind l=36p
+xlen e1n vss ind l=36p
 
 * cascode
 xq2p colp vcas c1p vss npn13G2 Nx=10
 xq2n coln vcas c1n vss npn13G2 Nx=10
 
 * collector load
-* tunes the collector with the output cap near 60 ghz
-xlc colp coln vdd ind_ct l=125p
-* 100 ohm shunt holds the gain near 6 db and matches the output
-xrcp vdd colp vss rppd w=2u l=0.5u
-xrcn vdd coln vss rppd w=2u l=0.5u
-* 75 ff series cap completes the output match
-xcoutp colp out_p cap_cmim w=7u l=7u
-xcoutn coln out_n cap_cmim w=7u l=7u
+* tunes the collector with the output cap near 58 ghz
+xlc colp coln vdd ind_ct l=136p
+* 110 ohm shunt holds the gain near 7 db and matches the output
+xrcp vdd colp vss rppd w=2u l=0.58u
+xrcn vdd coln vss rppd w=2u l=0.58u
+* 80 ff series cap completes the output match
+xcoutp colp out_p cap_cmim w=7.3u l=7.3u
+xcoutn coln out_n cap_cmim w=7.3u l=7.3u
 
 * local bypass
 xccas vcas vss cap_cmim w=20u l=20u

@@ -7,20 +7,39 @@
 * 490 ff blocks dc and adds only 5 ohm of reactance at 60 ghz
 xcin_p in_p feed_p cap_cmim w=18u l=18u
 xcin_n in_n feed_n cap_cmim w=18u l=18u
-* 2.4k is the 24k replica feed over nx=10, so base current errors cancel
+* 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
 xrb_p vb feed_p vss rppd w=0.5u l=4.6u
 xrb_n vb feed_n vss rppd w=0.5u l=4.6u
-* resonates c_pi with the emitter inductor near 60 ghz
-xlb_p feed_p base_p ind l=95p
-xlb_n feed_n base_n ind l=95p
+* resonates c_pi with the emitter inductor near 61 ghz, above the band centre
+xlb_p feed_p base_p ind l=88p
+xlb_n feed_n base_n ind l=88p
 
 * transconductor
-* nx=10 at the replica density gives 5 ma, and the emitter inductor's series resistance trims it to about 4 ma
-xqg_p tail_p base_p emitter_p vss npn13G2 Nx=10
-xqg_n tail_n base_n emitter_n vss npn13G2 Nx=10
-* omega_t times le sets the 50 ohm input resistance
-xle_p emitter_p vss ind l=42p
-xle_n emitter_n vss ind l=42p
+* ten nx=1 units a side at the replica density give 5 ma, and the emitter inductor's series resistance trims it to about 4 ma
+* the units draw their area spread one by one, so the side current spreads about 3 % instead of 10 %
+xqg_p tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_2 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_3 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_4 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_5 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_6 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_7 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_8 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_9 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_p_10 tail_p base_p emitter_p vss npn13G2 Nx=1
+xqg_n tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_2 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_3 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_4 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_5 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_6 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_7 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_8 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_9 tail_n base_n emitter_n vss npn13G2 Nx=1
+xqg_n_10 tail_n base_n emitter_n vss npn13G2 Nx=1
+* omega_t times le sets the input resistance near 50 ohm
+xle_p emitter_p vss ind l=44p
+xle_n emitter_n vss ind l=44p
 
 * commutating quad
 * nx=5 keeps the current density low, so the transconductor keeps 0.45 v of v_ce at ss_cold
@@ -33,15 +52,15 @@ xcqb_p qb_p vss cap_cmim w=20u l=20u
 xcqb_n qb_n vss cap_cmim w=20u l=20u
 
 * collector load and output match
-* tunes the collector with the output cap near 60 ghz
-xlc_p load_p vdd ind l=125p
-xlc_n load_n vdd ind l=125p
-* 270 ohm shunt sets the output resistance for the match and a loaded q near 2
-xrl_p load_p vdd vss rppd w=2u l=1.8u
-xrl_n load_n vdd vss rppd w=2u l=1.8u
-* 31 ff series cap with the shunt inductor forms the 50 ohm output l-match
-xcout_p load_p out_p cap_cmim w=4.5u l=4.5u
-xcout_n load_n out_n cap_cmim w=4.5u l=4.5u
+* tunes the collector with the output cap, staggered against the lna load
+xlc_p load_p vdd ind l=131p
+xlc_n load_n vdd ind l=131p
+* 260 ohm shunt sets the output resistance for the match and a loaded q near 2
+xrl_p load_p vdd vss rppd w=2u l=1.75u
+xrl_n load_n vdd vss rppd w=2u l=1.75u
+* 49 ff series cap with the shunt inductor forms the 50 ohm output l-match
+xcout_p load_p out_p cap_cmim w=5.7u l=5.7u
+xcout_n load_n out_n cap_cmim w=5.7u l=5.7u
 
 * local bypass
 * 150 ff keeps replica noise off the bases
