@@ -105,5 +105,13 @@ foreach point 0 3 7 53
   let value = thru_ph_err[$point]
   echo "delta_thru_phase_deg_$tag = $&value"
 end
+
+* errors at 60 ghz, held by rows of the project's own
+let value = abs(split_err[3])
+echo "hybrid_split_error_deg = $&value"
+let value = abs(cpl_err[3])
+echo "hybrid_coupling_error_db = $&value"
+let value = abs(thru_err[3])
+echo "hybrid_through_error_db = $&value"
 .endc
 .end

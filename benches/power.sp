@@ -13,18 +13,18 @@ optran 1 1 1 0 1u 0
 
 * stage currents at code 0
 op
-let ic_stage = 1e3 * @q.xchannel.xlna.xq1p.qnpn13g2[ic]
-echo "ic_lna_p_ma = $&ic_stage"
-let ic_stage = 1e3 * @q.xchannel.xlna.xq1n.qnpn13g2[ic]
-echo "ic_lna_n_ma = $&ic_stage"
-let ic_stage = 1e3 * @q.xchannel.xsign.xqg_p.qnpn13g2[ic]
-echo "ic_sign_p_ma = $&ic_stage"
-let ic_stage = 1e3 * @q.xchannel.xsign.xqg_n.qnpn13g2[ic]
-echo "ic_sign_n_ma = $&ic_stage"
-let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1p.qnpn13g2[ic]
-echo "ic_buffer_p_ma = $&ic_stage"
-let ic_stage = 1e3 * @q.xchannel.xbuffer.xq1n.qnpn13g2[ic]
-echo "ic_buffer_n_ma = $&ic_stage"
+let stage = 1e3 * abs(l.xchannel.xlna.xlep.l1#branch)
+echo "i_lna_p_ma = $&stage"
+let stage = 1e3 * abs(l.xchannel.xlna.xlen.l1#branch)
+echo "i_lna_n_ma = $&stage"
+let stage = 1e3 * abs(l.xchannel.xsign.xle_p.l1#branch)
+echo "i_sign_p_ma = $&stage"
+let stage = 1e3 * abs(l.xchannel.xsign.xle_n.l1#branch)
+echo "i_sign_n_ma = $&stage"
+let stage = 1e3 * abs(l.xchannel.xbuffer.xlep.l1#branch)
+echo "i_buffer_p_ma = $&stage"
+let stage = 1e3 * abs(l.xchannel.xbuffer.xlen.l1#branch)
+echo "i_buffer_n_ma = $&stage"
 let port_dc = 1e6 * vecmax(abs(v(rfin_p)) + abs(v(rfin_n)) + abs(v(rfout_p)) + abs(v(rfout_n))) / 50
 echo "port_dc_ua = $&port_dc"
 

@@ -7,7 +7,7 @@ xbias iref vdd vss vb_lna vb_sign vb_buf vcas itail_sign bias
 * signal path
 xlna rfin_p rfin_n lna_p lna_n vb_lna vcas vdd vss lna
 xsign lna_p lna_n sign_p sign_n vb_sign qb_p qb_n vdd vss sign
-xrtps sign_p sign_n rtps_p rtps_n code0 code1 code2 code3 code4 vdd_drv vss rtps
+xrtps sign_p sign_n rtps_p rtps_n code0 code1 code2 code3 code4 vdd vdd_drv vss rtps
 xbuffer rtps_p rtps_n rfout_p rfout_n vb_buf vcas vdd vss buffer
 
 * sign steering

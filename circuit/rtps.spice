@@ -1,4 +1,4 @@
-.subckt rtps in_p in_n out_p out_n code0 code1 code2 code3 code4 vdd_drv vss
+.subckt rtps in_p in_n out_p out_n code0 code1 code2 code3 code4 vdd vdd_drv vss
 
 * dc blocks
 * about 1 pF, 2.7 ohm of reactance at 60 GHz
@@ -14,17 +14,22 @@ xrdc_n in_n vss vss rppd w=0.5u l=38u
 * quadrature hybrid, output at the isolated port
 xhyb hyb_in_p hyb_in_n thru_p thru_n cpl_p cpl_n hyb_iso_p hyb_iso_n hybrid
 
-* shunt inductors
-* 74 pH per half gives about 188 deg over the codes at tt, and the centre tap holds
-* every varactor gate at vdd_drv
-xlthru thru_p thru_n vdd_drv ind_ct l=74p
-xlcpl cpl_p cpl_n vdd_drv ind_ct l=74p
-
 * reflective loads
-xloadthru thru_p thru_n code0 code1 code2 code3 code4 vdd_drv vss rload
-xloadcpl cpl_p cpl_n code0 code1 code2 code3 code4 vdd_drv vss rload
+xloadthru thru_p thru_n code0 code1 code2 code3 code4 gate_bias vdd_drv vss tank
+xloadcpl cpl_p cpl_n code0 code1 code2 code3 code4 gate_bias vdd_drv vss tank
 
-* centre tap bypass
+* varactor gate bias
+* about 0.73 vdd gives 1.20, 1.10 and 1.04 V at ff_cold, tt and ss_hot, so the gate oxide keeps
+* the rf swing within 1.32 V at ff while ss keeps its inversion, which a tap on vdd_drv would lose
+xrtap_top vdd gate_bias vss rppd w=0.5u l=10.1u
+xrtap_bottom gate_bias vss vss rppd w=0.5u l=27.8u
 * about 1.3 pF, the centre taps see common-mode current only
-xcbyp vdd_drv vss cap_cmim w=30u l=30u
+xcbyp gate_bias vss cap_cmim w=30u l=30u
 .ends rtps
+
+* one reflective load, the drawn bank with its shunt inductor
+* 48 pH per half gives the widest range with the drawn bank, 171 deg at tt
+.subckt tank rf_p rf_n code0 code1 code2 code3 code4 gate_bias vdd_drv vss
+xind tank_p tank_n gate_bias ind_ct l=48p
+xbank rf_p rf_n tank_p tank_n code0 code1 code2 code3 code4 vdd_drv vss rload
+.ends tank

@@ -56,15 +56,20 @@ names the bench or run that covers the finding.
        0.3 um for 2.6, and the gate-resistance terms of the RF model cap Q near 10 to 15 at
        60 GHz.
      - rfmode=1 in every bench and in the model, the unit varactor characterized first and the
-       budget redone on its figures.
-     - The rload bench prints the unit C_max, C_min and Q at every corner.
+       budget redone on its figures. The channel showed a lower Q than assumed: 3.2 at C_max
+       and 6.5 at C_min at 0.30 um, and 4.7 and 9.3 at 0.18 um, so the unit is chosen on F
+       (DR15).
+     - The rload bench prints the unit C_max, C_min, Q and F at every corner.
    * - DR7
      - serious
      - At a varactor Q of 10 without equalization the RTPS loss swings 5.6 dB (1.7 dB RMS) and
        tilts 3.4 dB from 57 to 64 GHz, which fails rms_gain and flatness.
-     - An rsil of about 10 ohm in series with each load arm, and the 3 dB flatness budget
-       shared as 1.5 dB (RTPS), 1.0 dB (active stages) and 0.5 dB of margin.
-     - The states and band benches at every corner, and the rload bench's loss swing and tilt.
+     - An equalizing resistor of about 10 ohm. The first channel put it in series with the
+       varactors alone, where it nulls the load (DR16), so it now lies before the whole tank.
+       The flatness budget shared 1.5 dB to the RTPS, but the equalized RTPS drops 2.7 to
+       3.0 dB by itself (DR25).
+     - The states and band benches at every corner, and the rload bench's loss swing and band
+       drop.
    * - DR8
      - serious
      - A mu sweep to 150 GHz misses oscillation at 200 to 400 GHz, and .sp gives finite
@@ -76,8 +81,9 @@ names the bench or run that covers the finding.
      - serious
      - A failed operating point silently becomes a transient one, and .sp and .noise then
        write complete results.
-     - Every bench has its log checked for the fallback, and the channel benches print the
-       stage currents.
+     - Every bench calls ``optran 1 1 1 0 1u 0``, which removes the fallback, every post checks
+       the log for it, and the channel benches print the stage currents. The channel never
+       fell back, but its sign=1 codes needed gmin stepping (DR22).
      - ``gadwall.post`` fails any run whose log shows the fallback, and a test holds it to
        that on a log that shows one.
    * - DR10
@@ -113,3 +119,146 @@ names the bench or run that covers the finding.
        term was taken at 1 sigma although each of 20 samples must pass.
      - Line-up restated, mismatch budget taken at about 2 sigma (3 degrees).
      - None needed.
+
+Review of the first channel
+---------------------------
+
+The landed schematic channel was reviewed by reading its netlists, benches and measurement
+code and by short runs at one corner at a time. The amended RTPS was then reviewed again by
+simulating it alone at the kit's corners. The findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR15
+     - serious
+     - The varactor unit was chosen on its capacitance ratio (0.75/0.30 um, ratio 3.5), but at a
+       given range the deepest load loss scales as 1/F with F = w dC / G_mean, which is 4.0
+       there against 4.8 at 0.18 um. The loss swung from 3.7 to 11 dB and rms_gain read
+       1.79 dB at tt and 2.11 dB at ss_hot.
+     - A 0.75/0.18 um unit (F of 4.7 at tt), two units in the LSB (62 an arm), 48 pH an arm,
+       chosen from runs at ss_hot and ff_cold.
+     - The rload bench prints F, the load loss of every code, the range, the loss swing and the
+       band drop at every corner. The rms_gain and rtps_swing rows.
+   * - DR16
+     - serious
+     - The equalizing rsil sat inside rload in series with the varactors alone. At 10 ohm it
+       nulled the load at resonance, so it had been cut to a 0.6 ohm strap that equalized
+       nothing.
+     - rload has tank ports. Its 10 ohm rppd lies between each hybrid port and the complete
+       tank, and the shunt inductor lands on the tank port.
+     - The rload bench's loss swing, and the rms_gain and flatness rows.
+   * - DR17
+     - serious
+     - The varactor gates sat at vdd_drv, 1.32 V at ff_cold, and the RF swing on the tanks adds
+       0.08 to 0.17 V at -25 dBm in, so a unit would see up to 1.49 V across its oxide.
+     - The gate bias is 0.73 vdd from an rppd divider in the rtps, which gives 1.10 V at tt and
+       about 1.2 V at ff_cold, and keeps inversion at ss where a tap on vdd_drv would lose it.
+     - The gate_peak row at ff_cold, from a transient at -25 dBm in at codes 31, 23 and 15.
+   * - DR18
+     - serious
+     - The kit draws a 10 % area mismatch for each npn13G2 instance whatever its Nx, and the
+       mirrors had no degeneration. Stage currents moved -30 to +35 % over 20 samples and one
+       ss_hot sample gave S21 5.81 dB. The pMOS reference left its npn 0.20 V of V_CE at ss_hot.
+     - The current-setting devices are Nx=1 units (6 in the lna, 10 in the sign stage and the
+       buffer), each replica is six units, the reference is eight units with about 9.6k in
+       each emitter, and the pMOS reference is w/l = 24. The stage currents move -10 to +11 %
+       over the samples, and the reference keeps 0.585 V of V_CE at ss_hot.
+     - The s21_mismatch row, which holds states.s21_min_db over the 20 samples at ss_hot. The
+       bias bench prints the reference V_CE.
+   * - DR19
+     - serious
+     - A capacitance-only extraction cannot see resistance in the bank's gate wiring, which near
+       resonance costs about 0.3 dB a tenth of an ohm.
+     - Arm and gate wiring in the top metals with via arrays. The resistance estimated from the
+       drawn geometry is carried as the kit's Rparasitic in the netlist that signs off.
+     - The tank_wire row of signoff/rload.toml, and every channel row with the estimate in
+       place.
+   * - DR20
+     - serious
+     - On a fresh clone ``make channel`` failed at every post with no scikit-rf, because only
+       .ci/run made the Python environment.
+     - The Makefile makes the virtual environment from requirements.txt as a prerequisite of
+       every target that runs Python.
+     - .ci/run, which calls the README's test command on a fresh clone.
+   * - DR21
+     - minor
+     - The hybrid and rtps benches never ran in CI, because no row used them.
+     - Rows of the project's own on each.
+     - The hybrid_split, hybrid_coupling, rtps_range_loaded and rtps_swing rows.
+   * - DR22
+     - minor
+     - In every sign=1 code Newton failed at the operating point with a NaN in the HBT
+       self-heating, and gmin stepping took 0.4 to 3.8 s a code (17 s at ss_hot once the bank
+       was doubled), so the sign-off did not fit a 2-core machine.
+     - Not mended. The failures come from the signdrv cascodes starting off at sign=1 and from
+       the kit's self-heating, which fails direct Newton for a lone npn13G2 at 70 C and above.
+       Nine circuit changes and a .nodeset start were tried (see the design failures). The
+       sign-off stays open in signoff/pending for a 2-core machine.
+     - The minutes that .ci/run prints.
+   * - DR23
+     - serious
+     - An rsil equalizer moves +32 % at ss_hot and -24 % at ff_cold, which costs range and 2 to
+       3 degrees of RMS phase error at ss_hot.
+     - rppd, whose sheet resistance moves 10 % and whose contact resistance does not move.
+     - The rms_phase row with its samples, and the rtps_range row at every corner.
+   * - DR24
+     - serious
+     - The simulated equalized RTPS gave 1.42 to 1.80 dB of RMS gain error under a phase-only
+       table, because the range exceeds 180 degrees and the table took a low-loss end code
+       beside resonance codes 5 dB lossier.
+     - ``make table`` chooses the offset and the code of each state for the lowest RMS gain
+       error while the RMS phase error at tt stays within 2.5 degrees.
+     - The rms_gain row at every corner, and unit tests of the table on cases where the
+       phase-only and the joint choice differ.
+   * - DR25
+     - serious
+     - At the equalized point the RTPS alone still drops 2.8 to 2.9 dB across 57 to 64 GHz, with
+       a slope that changes sign across resonance, so the active stages have about 0.2 dB left.
+     - The active stages made flat across the band at every corner. The row is at risk.
+     - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - serious
+     - Magic extracts geometry and not the simulator's rfmode flag, so extracted varactors would
+       fall back to the nearly lossless card and s21, nf, flatness and rms_gain would improve
+       falsely.
+     - Does not apply to this flow. signoff's extraction keeps rfmode=1 on all 124 varactors
+       and sets pre_layout=0, and layout/tank.py, which makes the netlist that signs off, sets
+       rfmode=1 on any varactor that lacks it and fails if an arm's count differs from the
+       schematic's.
+     - The rload bench runs on the extracted rload in both configurations, and ``make loads``
+       prints the load loss of every code for the schematic and the extracted rload.
+   * - P2
+     - serious
+     - With the equalizing resistor inside rload, the shunt inductor could only land on the
+       hybrid side of it, and the range fell to about 51 degrees.
+     - Tank ports on rload (DR16).
+     - The rtps_range row.
+   * - P3
+     - serious
+     - A 100 uA reference cannot bias 24 mA of HBTs through plain mirrors at equal current per
+       emitter.
+     - Does not apply as written. The bias uses pMOS copies of the reference into Nx=1 replicas
+       whose base feeds scale with the RF devices' emitter count, so the stages run at about
+       0.5 mA an emitter with no beta helper.
+     - The bias bench prints each mirror current, and every channel bench prints the stage
+       currents at every corner.

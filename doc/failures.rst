@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and its fix.
+Each entry is a failure met while the channel was designed, with its cause and its fix.
 Figures are from the schematic at tt unless a corner is named.
 
 Varactor Q far below the budget
@@ -76,3 +76,127 @@ Transient operating point taken silently
   stepping fail, and the later .sp and .noise runs write complete results.
   Fix: every bench calls ``optran 1 1 1 0 1u 0``, which removes the fallback, and
   ``gadwall.post`` fails a run whose log shows it.
+
+Equalizer inside the tank
+  Cause: the series rsil sat between the hybrid port and the varactors, with the shunt
+  inductor on the hybrid side of it, so at 10 ohm it nulled the load at resonance and at
+  0.6 ohm it equalized nothing. The loss swung from 3.7 to 11 dB over the codes.
+  Fix: rload has tank ports. A 10 ohm rppd lies between each hybrid port and the whole tank
+  (inductor and bank), and the unit is 0.75/0.18 um, chosen on F rather than on its
+  capacitance ratio. The loss of the rtps between 50 ohm ports now runs from 6.1 to 10.8 dB at
+  ss_hot (4.7 dB of swing, against 8.5 dB before).
+
+Wiring capacitance before the equalizer
+  Cause: the 5 fF wire estimate on the hybrid side of the equalizing resistor took 4.5 degrees
+  of range that a run without it had shown (184 against 188.6 degrees at tt with 50 pH).
+  Fix: 48 pH per half, which gave 188.6 degrees at tt and 181.3 degrees at ss_hot with the
+  schematic's estimates.
+
+Joint code table and the phase-only one
+  Cause: with a range over 180 degrees a phase-only table picks low-loss end codes beside
+  resonance codes that are 4 to 5 dB lossier, which costs RMS gain error.
+  Fix: the table takes the lowest RMS gain error that keeps the RMS phase error at tt within
+  2.5 degrees. On the RTPS alone it gave 1.0 to 1.1 dB at tt, ss_hot and ff_cold.
+
+Drawn bank capacitance
+  Cause: the first layout interleaved the p and n fingers and ran both arms' straps side by
+  side, so each tank node had 32 fF to vss, 47 fF to the other arm and 27 fF to the control
+  nodes. In the differential mode that is about 160 fF a half against the schematic's 15 fF,
+  and the extracted rtps range fell to 39 degrees at 48 pH.
+  Fix: each arm sits in a row of its own, the two rows mirrored about the centre line, with
+  the tank straps on the outer sides and the control wiring on the inner side. Extracted, a
+  tank node has 19 fF to vss, 1.8 fF to the other arm and 5.5 fF to the control nodes, about
+  35 fF a half with the rf side. The range at 48 pH is 170.8 degrees at tt and 160.6 degrees
+  at ss_hot. About 3.4 degrees of the loss against the schematic is the kit's post-layout
+  device flag (pre_layout=0), which drops the fringe that the schematic card adds.
+
+Extracted range over the inductance
+  Cause: with the drawn bank the range peaks near 48 pH and falls on either side (150.9,
+  166.7, 170.8, 168.8 and 163.2 degrees at tt for 40, 44, 48, 52 and 56 pH), so no inductor
+  restores 180 degrees. More units per bit would raise the range but also the phase step at
+  resonance, which the 11.25 degree gap of the 64 codes does not allow.
+  Fix: none yet. The rtps_range rows stand in signoff/pending with their figures.
+
+Latch-up distance in the split rows
+  Cause: once the rows were split, the middle of each row lay more than 20 um from a pSD tie
+  (LU.b, four places).
+  Fix: a substrate tie along the centre line under the vss metal1.
+
+Driver outputs open
+  Cause: with the control buses moved between the rows, the metal2 riser of each driver
+  stopped at the bus below the pMOS drain, and LVS found the control nets split.
+  Fix: the riser runs up to the pMOS drain.
+
+Design rule faults of the first layout
+  Cause: the tap row of the drivers sat 0.22 um from the pMOS (pSD.e, Gat.d, Cnt.g1), the
+  generator's pad on an unused gate contact was 0.042 um2 (M1.d), single-cut pads of 0.3 um
+  broke M2.d and M3.d, and the two straps of a row were 1.60 um apart (TM1.b).
+  Fix: the tap row moved 0.5 um away, the pads grew to 0.40 x 0.235 um and 0.4 um, and the
+  straps are 1.70 um apart.
+
+Kit Rparasitic in the extracted netlist
+  Cause: signoff's pex check does not know the kit's Rparasitic subcircuit and cannot read its
+  value expression (R=r*res_rpara).
+  Fix: layout/tank.py writes the element that the subcircuit holds, a resistor of the
+  estimate with tc1=0.00353. res_rpara is 1 at every corner of the kit, so it is the same.
+
+Schematic wire loads and LVS
+  Cause: the cparasitic wire estimates in rload are ideal elements, which LVS refuses.
+  Fix: they left the schematic once rload was drawn, and the channel uses the extraction.
+
+Stage currents spread with mismatch
+  Cause: the kit draws a 10 % area mismatch for each npn13G2 instance whatever its Nx, so
+  the single Nx=6 and Nx=10 input devices, the Nx=1 replicas and the undegenerated reference
+  each added 10 %, and the stage currents moved -39 to +31 % over 20 samples at tt.
+  Fix: the current-setting devices are Nx=1 units (six in the lna, ten in the sign stage and
+  the buffer), each replica is six units with a 24k/6 base feed, and the reference is eight
+  units with about 9.6k in each emitter. The spread is -10 to +11 % at tt and -8 to +9 % at
+  ss_hot over the same 20 samples, from a DC deck of the bias and the three stages.
+
+Reference npn saturated at ss_hot
+  Cause: the w/l = 4 pMOS diode of the reference needed 1.24 V of V_SG at 100 uA, which left
+  its npn 0.20 V of V_CE at ss_hot.
+  Fix: w/l = 24, and the copies scale in width. The reference V_CE is 0.585 V at ss_hot.
+
+Direct Newton fails at the operating point
+  Cause: three things, found with scratch decks. At tt with sign=1 the signdrv cascodes start
+  off, and drain_p, drain_n and tail sit near 0 V under the MOS stack. At 70 C and above a
+  lone npn13G2 with the kit's self-heating fails direct Newton whatever its bias, because its
+  thermal node is damped only about 100 K an iteration and the model's temperature terms give
+  NaN below absolute zero. lv nMOS on current-driven nodes have no limiting.
+  Fix: none in the circuit. Resistive keep-alives, a resistor tail, a 5k cascode base
+  resistor, 200 ohm cascode emitter resistors, Nx=2 cascodes, both steering gates driven from
+  inverters, grounded-source switches and a 24k sign base feed were each tried, and none
+  converged directly at every corner. A start for Newton from .nodeset lines was tried as
+  well: every node of the channel outside the rtps set to the mean of its two sign states
+  converged directly in 20 to 45 iterations where the values came from the same corner, but
+  values from tt sent ss_hot, ss_cold and ff_cold into gmin stepping that took longer than
+  from the simulator's own start, so it was dropped. Dynamic gmin stepping finds every
+  operating point, in about 500 iterations at ss_hot against about 20 for a direct solve.
+
+Flatness of the active stages
+  Cause: the tuned loads of the lna, sign stage and buffer resonate near 59 GHz at tt and
+  near 55 GHz at ss, because cap_cmim and cparasitic move 10 % over the corners and the
+  slow HBTs add junction capacitance while the lumped inductors do not move. Any slope that
+  cancels the fall of one stage therefore moves with the corner. The first cut's chain
+  (lna, sign and buffer into matched ports) varied by 1.7 dB at tt and 3.9 dB at ss_hot over
+  57 to 64 GHz.
+  Attempt 1: a least-squares fit of 13 values (the inductors, shunt resistors and series caps
+  of the three stages) at all four corners gave a spread of 0.35, 1.15, 0.73 and 0.74 dB at
+  tt, ss_hot, ss_cold and ff_cold, but took 3.2 dB of gain at ss_hot, left the sign output at
+  -5.2 dB of S22 and the lna input at -9.8 dB at ff_cold. Rejected.
+  Attempt 2: 15 values with a gain floor of 19.2 dB at ss_hot, fitted at ss_hot and ff_cold,
+  gave 0.74, 0.82, 0.45 and 1.29 dB, with 23.6 dB at tt and 19.1 dB at ss_hot.
+  Attempt 3: the tilt of attempt 2 balanced between ss_hot and ff_cold by the lna load
+  (136 to 146 pH), the sign load, the buffer load, the sign base inductor and the sign
+  output cap. Every change that lowered one corner raised the other, and the best kept is
+  0.60, 1.17, 0.72 and 1.23 dB (lna load 141 pH), 1.0 dB of gain below the first cut at
+  ss_hot.
+  Fix: the chain is as attempt 3 left it. With the rtps dropping about 2.5 dB by itself the
+  flatness row stays open, with its figures in signoff/pending. More active gain at ss_hot
+  would let the loads run at a loaded Q near 1, so that their slope moves less over the
+  corners, and was not simulated.
+
+Gain traded away by the first fit
+  Cause: the first least-squares fit had no gain floor and gave up 3.2 dB at ss_hot.
+  Fix: a floor on the chain gain at ss_hot in the later fits.

@@ -52,9 +52,7 @@ def make_table(phases, resolution_deg=0.01):
     phases holds the phase of every code (index = code). Returns (codes, targets, rms).
     Targets are wrapped to (-180, 180].
     """
-    phases = np.asarray(phases, dtype=float)
-    if phases.ndim != 1 or len(phases) < STATES or not np.all(np.isfinite(phases)):
-        raise MeasurementError(f"a table needs {STATES} or more finite phases")
+    phases = _checked(phases)
     best = None
     for offset in np.arange(0.0, STEP_DEG, resolution_deg):
         chosen, targets, errors = _pick(phases, offset)
@@ -63,6 +61,76 @@ def make_table(phases, resolution_deg=0.01):
             best = (chosen, targets, rms)
     chosen, targets, rms = best
     return chosen, wrap(targets), rms
+
+
+def _checked(values):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < STATES or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"a table needs {STATES} or more finite values")
+    return values
+
+
+CANDIDATES = 4
+WEIGHTS = np.logspace(-3, 2, 26)
+
+
+def make_gain_table(phases, gains, phase_bound_deg=2.5, resolution_deg=0.05):
+    """Choose the offset and the code per state for the lowest RMS gain error.
+
+    The RMS phase error of the choice stays within phase_bound_deg. Each state takes one of
+    the CANDIDATES codes nearest its target. Every offset is tried with a sweep of a weighted
+    cost, (gain - level)^2 + weight * error^2 over levels and weights, and the best choice is
+    then improved one state at a time. Returns (codes, targets, rms_phase, rms_gain).
+    """
+    phases, gains = _checked(phases), _checked(gains)
+    if len(phases) != len(gains):
+        raise MeasurementError("a table needs a gain for every phase")
+    best = None
+    for offset in np.arange(0.0, STEP_DEG, resolution_deg):
+        targets = offset + STEP_DEG * np.arange(STATES)
+        distance = wrap(phases[None, :] - targets[:, None])
+        candidates = np.argsort(np.abs(distance), axis=1)[:, :CANDIDATES]
+        errors = np.take_along_axis(distance, candidates, axis=1)
+        levels = np.linspace(gains.min(), gains.max(), 41)
+        cost = ((gains[candidates][None, None] - levels[None, :, None, None]) ** 2
+                + WEIGHTS[:, None, None, None] * errors[None, None] ** 2)
+        picks = np.argmin(cost, axis=3).reshape(-1, STATES)
+        for pick in np.unique(picks, axis=0):
+            result = _score(candidates[np.arange(STATES), pick], targets, phases, gains,
+                            phase_bound_deg)
+            if result and (best is None or result[1] < best[1] - 1e-12):
+                best = (candidates[np.arange(STATES), pick], result[1], targets, candidates)
+    if best is None:
+        raise MeasurementError(f"no table keeps the RMS phase error within {phase_bound_deg} deg")
+    chosen, _, targets, candidates = best
+    chosen = _improve(chosen, candidates, targets, phases, gains, phase_bound_deg)
+    rms_phase, rms_gain = _score(chosen, targets, phases, gains, phase_bound_deg)
+    return chosen, wrap(targets), rms_phase, rms_gain
+
+
+def _score(chosen, targets, phases, gains, phase_bound_deg):
+    if len(set(chosen.tolist())) != STATES:
+        return None
+    rms_phase = rms_about_mean(wrap(phases[chosen] - targets))
+    if rms_phase > phase_bound_deg:
+        return None
+    return rms_phase, rms_about_mean(gains[chosen])
+
+
+def _improve(chosen, candidates, targets, phases, gains, phase_bound_deg):
+    chosen = chosen.copy()
+    current = _score(chosen, targets, phases, gains, phase_bound_deg)[1]
+    changed = True
+    while changed:
+        changed = False
+        for state in range(STATES):
+            for code in candidates[state]:
+                trial = chosen.copy()
+                trial[state] = code
+                result = _score(trial, targets, phases, gains, phase_bound_deg)
+                if result and result[1] < current - 1e-9:
+                    chosen, current, changed = trial, result[1], True
+    return chosen
 
 
 def state_errors(phases, targets):

@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .codes import CODES, read_table
+from .codes import BITS, CODES, read_table
 from .figures import (flatness_db, gain_db, max_gap_deg, mu, noise_figure_db, phase_deg,
                       rms_gain_error, rms_phase_error, state_errors)
 from .logs import check_log
-from .spdata import at_frequency, in_band, mixed_mode, read_wrdata
+from .spdata import at_frequency, in_band, mixed_mode, read_vectors, read_wrdata
 
 CENTRE = 60e9
 BAND = (57e9, 64e9)
@@ -80,6 +80,59 @@ def codes(folder):
     }
 
 
+def read_codes(folder):
+    """(frequency, through, second vector) of the rtps_CODE.txt files of the 32 rtps codes."""
+    data = [read_vectors(folder / f"rtps_{code}.txt", 2) for code in range(2 ** BITS)]
+    frequency = data[0][0]
+    if any(not np.array_equal(f, frequency) for f, _ in data):
+        raise MeasurementError(f"{folder}: the codes were run at different frequencies")
+    if frequency[0] > BAND[0] + 1e6 or frequency[-1] < BAND[1] - 1e6 \
+            or np.min(np.abs(frequency - CENTRE)) > 1e6:
+        raise MeasurementError(f"{folder}: the sweep must span 57 to 64 GHz with a 60 GHz point")
+    return (frequency, np.array([values[:, 0] for _, values in data]),
+            np.array([values[:, 1] for _, values in data]))
+
+
+def rtps_figures(frequency, through):
+    """Range, step, loss and band drop of the rtps codes; rows of through are codes."""
+    centre = int(np.argmin(np.abs(frequency - CENTRE)))
+    phases = np.degrees(np.unwrap(np.angle(through[:, centre])))
+    losses = -gain_db(through[:, centre])
+    return phases - phases[0], losses, {
+        "rtps_range_deg": float(phases.max() - phases.min()),
+        "rtps_step_max_deg": float(np.abs(np.diff(phases)).max()),
+        "rtps_loss_min_db": float(losses.min()),
+        "rtps_loss_max_db": float(losses.max()),
+        "rtps_loss_swing_db": float(losses.max() - losses.min()),
+        "rtps_band_drop_db": flatness_db(gain_db(through)),
+    }
+
+
+def rload(folder):
+    """Lone load and rtps between 50 ohm ports, from the rload bench."""
+    frequency, through, reflection = read_codes(folder)
+    phases, losses, figures = rtps_figures(frequency, through)
+    centre = int(np.argmin(np.abs(frequency - CENTRE)))
+    load_losses = -gain_db(reflection[:, centre])
+    for code, (phase, loss, load_loss) in enumerate(zip(phases, losses, load_losses)):
+        print(f"# code {code:2d} rtps {phase:+7.2f} deg {loss:5.2f} dB, load {load_loss:5.2f} dB")
+    figures.update({f"load_loss_db_code{code}": float(value)
+                    for code, value in enumerate(load_losses)})
+    figures["load_loss_min_db"] = float(load_losses.min())
+    figures["load_loss_max_db"] = float(load_losses.max())
+    return figures
+
+
+def rtps(folder):
+    """The rtps driven from 100 ohm into the buffer, from the rtps bench."""
+    frequency, through, reflection = read_codes(folder)
+    phases, losses, figures = rtps_figures(frequency, through)
+    for code, (phase, loss) in enumerate(zip(phases, losses)):
+        print(f"# code {code:2d} {phase:+7.2f} deg {loss:5.2f} dB")
+    figures["rtps_s11_max_db"] = float(gain_db(reflection).max())
+    return figures
+
+
 def noise(folder):
     codes, _ = read_table(TABLE)
     figures = []
@@ -111,7 +164,7 @@ def stability(folder):
     return {"mu_min": lowest[worst]}
 
 
-BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise,
+BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,
            "stability": stability, "check": lambda folder: {}}
 
 

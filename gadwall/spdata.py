@@ -12,12 +12,12 @@ Z0 = 50.0
 VECTORS = [f"S_{row}_{column}" for row in range(1, PORTS + 1) for column in range(1, PORTS + 1)]
 
 
-def read_wrdata(path):
-    """Read a wrdata file of the 16 complex S vectors into a single-ended network.
+def read_vectors(path, count):
+    """Read a wrdata file of count complex vectors as (frequency, values[points, count]).
 
-    Ports are in_p, in_n, out_p, out_n. Any short, non-numeric or inconsistent row raises.
+    Any short, non-numeric or inconsistent row raises.
     """
-    columns = 3 * PORTS * PORTS
+    columns = 3 * count
     rows = []
     try:
         with open(path) as handle:
@@ -41,13 +41,20 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
     frequency = data[:, 0]
-    for index in range(PORTS * PORTS):
+    for index in range(count):
         if not np.array_equal(data[:, 3 * index], frequency):
             raise MeasurementError(f"{path}: the frequency columns disagree")
     if np.any(np.diff(frequency) <= 0):
         raise MeasurementError(f"{path}: frequencies do not rise")
+    return frequency, data[:, 1::3] + 1j * data[:, 2::3]
 
-    values = data[:, 1::3] + 1j * data[:, 2::3]
+
+def read_wrdata(path):
+    """Read a wrdata file of the 16 complex S vectors into a single-ended network.
+
+    Ports are in_p, in_n, out_p, out_n.
+    """
+    frequency, values = read_vectors(path, PORTS * PORTS)
     s = values.reshape(len(frequency), PORTS, PORTS)
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0,
                         name=str(path))

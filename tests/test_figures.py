@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gadwall import MeasurementError
-from gadwall.figures import (BOLTZMANN, T0, compression_point, flatness_db, make_table,
+from gadwall.figures import (BOLTZMANN, T0, compression_point, flatness_db, make_gain_table,
+                             make_table,
                              max_gap_deg, mu, tone_power_dbm,
                              noise_figure_db, rms_gain_error, rms_phase_error, wrap)
 
@@ -41,6 +42,54 @@ def test_table_with_known_error():
     assert np.all(codes % 2 == 0)
     alternating = wrap(11.25 * np.arange(32) + np.where(np.arange(32) % 2, 1.0, -1.0))
     assert rms_phase_error(alternating, 11.25 * np.arange(32)) == pytest.approx(1.0)
+
+
+def grid_with_weak_codes(neighbour):
+    """Even codes on the 11.25 deg grid, odd codes offset by neighbour.
+
+    Four even codes are 3 dB weak and only their odd neighbours are strong, so the gain table
+    swaps exactly those four states. The other odd codes are 3 dB weak and 4 deg off in turn,
+    so that they form no grid of their own.
+    """
+    codes = np.arange(64)
+    weak, strong = [0, 16, 34, 50], [1, 17, 35, 51]
+    jitter = np.where(codes % 4 == 1, 4.0, -4.0)
+    jitter[strong] = 0.0
+    phases = wrap(5.625 * (codes - codes % 2) + np.where(codes % 2, neighbour + jitter, 0.0))
+    gains = np.where(codes % 2, -3.0, 0.0)
+    gains[weak] = -3.0
+    gains[strong] = 0.0
+    return phases, gains
+
+
+@pytest.mark.parametrize("neighbour", [5.625, -5.625])
+def test_gain_table_trades_phase_for_gain(neighbour):
+    phases, gains = grid_with_weak_codes(neighbour)
+    codes, _, rms = make_table(phases)
+    assert rms == pytest.approx(0.0, abs=1e-9)
+    assert np.std(gains[codes]) == pytest.approx(3.0 * np.sqrt(0.125 * 0.875), abs=1e-6)
+
+    codes, targets, rms_phase, rms_gain = make_gain_table(phases, gains)
+    assert rms_gain == pytest.approx(0.0, abs=1e-9)
+    assert set(codes.tolist()) >= {1, 17, 35, 51}
+    assert not set(codes.tolist()) & {0, 16, 34, 50}
+    # four of 32 states move by 5.625 deg, 1.86 deg rms about the mean
+    assert rms_phase == pytest.approx(5.625 * np.sqrt(0.125 * 0.875), abs=1e-6)
+    assert rms_phase_error(phases[codes], targets) == pytest.approx(rms_phase)
+    assert len(set(codes.tolist())) == 32
+
+
+def test_gain_table_keeps_its_phase_bound():
+    phases, gains = grid_with_weak_codes(5.625)
+    # one swapped state gives 0.98 deg, two would give 1.36 deg
+    codes, _, rms_phase, rms_gain = make_gain_table(phases, gains, phase_bound_deg=1.0)
+    assert rms_phase == pytest.approx(5.625 * np.sqrt(31) / 32, abs=1e-6)
+    assert rms_gain == pytest.approx(3.0 * np.sqrt(3 * 29) / 32, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        make_gain_table(wrap(phases + np.where(np.arange(64) % 4 == 0, 2.0, 0.0)), gains,
+                        phase_bound_deg=0.3)
+    with pytest.raises(MeasurementError):
+        make_gain_table(phases, gains[:40])
 
 
 def test_rms_removes_the_mean():

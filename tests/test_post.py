@@ -59,13 +59,19 @@ def test_table_then_states_and_band(run, tmp_path):
     frequencies = [57e9, 60e9, 64e9]
     fill_codes(run, frequencies, gain=lambda code: np.array([9.0, 10.0 + (code % 3), 8.5]), skew=1.0)
     post.codes(run)
-    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    table.write(*table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
     codes, targets = read_table(tmp_path / "code_table.csv")
     assert len(set(codes)) == 32
     assert "compose table_codes values" in (tmp_path / "code_table.inc").read_text()
 
+    # the table trades phase error within its bound for a lower gain error, and its note says how much
+    note = (tmp_path / "code_table.csv").read_text().splitlines()[0]
+    noted_phase = float(note.split("RMS phase error ")[1].split()[0])
+    noted_gain = float(note.split("RMS gain error ")[1].split()[0])
     figures = post.states(run)
-    assert figures["rms_phase_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["rms_phase_deg"] == pytest.approx(noted_phase, abs=0.01)
+    assert figures["rms_phase_deg"] <= table.PHASE_BOUND_DEG
+    assert figures["rms_gain_db"] == pytest.approx(noted_gain, abs=0.01)
     chosen_gains = 10.0 + (codes % 3)
     assert figures["s21_min_db"] == pytest.approx(chosen_gains.min())
     assert figures["rms_gain_db"] == pytest.approx(np.std(chosen_gains))
@@ -116,7 +122,7 @@ def test_stability_picks_the_lowest_mu_in_both_orders(run):
 def test_noise_worst_state_in_both_orders(run, tmp_path):
     fill_codes(run, [57e9, 60e9, 64e9])
     post.codes(run)
-    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    table.write(*table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
     codes, _ = read_table(tmp_path / "code_table.csv")
     unit = 4 * 1.380649e-23 * 290 * 100
     for order in (1, -1):
@@ -131,7 +137,7 @@ def test_noise_worst_state_in_both_orders(run, tmp_path):
 def test_noise_at_wrong_frequency_fails(run, tmp_path):
     fill_codes(run, [57e9, 60e9, 64e9])
     post.codes(run)
-    table.write(table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
+    table.write(*table.read_codes(run / "codes.csv"), "a test", folder=tmp_path)
     for code in read_table(tmp_path / "code_table.csv")[0]:
         (run / f"noise_{code}.txt").write_text("6.1e10 1e-18\n")
     with pytest.raises(MeasurementError):
@@ -154,3 +160,54 @@ def test_code_split():
     assert split(5) == (0, 5)
     with pytest.raises(MeasurementError):
         split(64)
+
+
+def write_rtps(folder, frequencies, phase, loss, reflection=lambda code: 0.5):
+    """Thirty-two rtps codes in the two-vector wrdata layout of the rload and rtps benches."""
+    for code in range(32):
+        through = 10 ** (-np.asarray(loss(code)) / 20) * np.exp(1j * np.radians(phase(code)))
+        back = np.full(len(frequencies), reflection(code), dtype=complex)
+        with open(folder / f"rtps_{code}.txt", "w") as handle:
+            for k, frequency in enumerate(frequencies):
+                handle.write(f"{frequency:.10e} {through[k].real:.10e} {through[k].imag:.10e} "
+                             f"{frequency:.10e} {back[k].real:.10e} {back[k].imag:.10e}\n")
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_rload_range_loss_and_band_drop(run, direction):
+    frequencies = [57e9, 60e9, 64e9]
+    # 6 deg a code turns through 186 deg, past the wrap of the angle
+    write_rtps(run, frequencies, phase=lambda code: np.full(3, 100.0 + direction * 6.0 * code),
+               loss=lambda code: np.array([5.0, 5.0 + code / 10, 5.5 if code == 20 else 5.0]),
+               reflection=lambda code: 0.1 if code == 7 else 0.5)
+    figures = post.rload(run)
+    assert figures["rtps_range_deg"] == pytest.approx(186.0)
+    assert figures["rtps_step_max_deg"] == pytest.approx(6.0)
+    assert figures["rtps_loss_min_db"] == pytest.approx(5.0)
+    assert figures["rtps_loss_swing_db"] == pytest.approx(3.1)
+    # code 31 peaks at 57 GHz and drops 3.1 dB at 60 GHz
+    assert figures["rtps_band_drop_db"] == pytest.approx(3.1)
+    assert figures["load_loss_max_db"] == pytest.approx(20.0)
+    assert figures["load_loss_db_code7"] == pytest.approx(20.0)
+    assert figures["load_loss_min_db"] == pytest.approx(-20 * np.log10(0.5))
+
+
+def test_rtps_reflection_and_missing_code(run):
+    frequencies = [57e9, 60e9, 64e9]
+    write_rtps(run, frequencies, phase=lambda code: np.full(3, -3.0 * code),
+               loss=lambda code: np.full(3, 6.0), reflection=lambda code: 0.2 if code == 3 else 0.05)
+    figures = post.rtps(run)
+    assert figures["rtps_range_deg"] == pytest.approx(93.0)
+    assert figures["rtps_s11_max_db"] == pytest.approx(20 * np.log10(0.2))
+    (run / "rtps_12.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.rtps(run)
+
+
+def test_rload_needs_the_60_ghz_point(run):
+    write_rtps(run, [57e9, 61e9, 64e9], phase=lambda code: np.zeros(3), loss=lambda code: np.zeros(3))
+    with pytest.raises(MeasurementError):
+        post.rload(run)
+    shutil.copy(CASES / "garbled.txt", run / "rtps_0.txt")
+    with pytest.raises(MeasurementError):
+        post.rload(run)
