@@ -1,7 +1,6 @@
 gadwall-phaser stability, all 64 codes from 1 to 450 ghz
 .include benches/fixture.spice
 .include benches/ports.spice
-.options gminfactor=3
 .control
 optran 1 1 1 0 1u 0
 op
@@ -20,9 +19,13 @@ echo "i_buffer_p_ma = $&stage"
 let stage = 1e3 * abs(l.xchannel.xbuffer.xlen.l1#branch)
 echo "i_buffer_n_ma = $&stage"
 * direct newton fails at ss, ff and every sign=1 code (doc/failures.rst), so those codes go
-* straight to gmin stepping, in steps of 3 rather than 10, which takes about 40 % fewer iterations
+* straight to gmin stepping, which away from tt converges in about 40 % fewer iterations in
+* steps of 3 than of 10, while at tt steps of 3 take twice as many
 setplot const
 let supply = @vdd[dc]
+if abs(supply - 1.5) gt 0.001
+  option gminfactor=3
+end
 let all_codes = vector(64)
 let k = 0
 while k < length(all_codes)
