@@ -6,6 +6,7 @@ PYTHON = $(VENV)/bin/python
 CONFIG = signoff/channel.toml
 TYPICAL = --corner tt --samples 0
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+JOBS ?= 2
 
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -68,7 +69,7 @@ loads: $(VENV)/ready layout
 
 # each block bench once at the crossings of the specification's ranges, outside the sign-off
 crossings: $(VENV)/ready layout
-	-$(SIGNOFF) sim sweeps/crossings.toml bias lna sign buffer rload states --samples 0 \
+	-$(SIGNOFF) sim sweeps/crossings.toml bias lna sign buffer rload --samples 0 -j $(JOBS) \
 	  --out build/crossings
 	$(PYTHON) -m gadwall.crossings sweeps/crossings.toml build/crossings doc/crossings.rst
 

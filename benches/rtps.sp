@@ -43,10 +43,10 @@ let value = v(xdut.gate_bias)
 echo "gate_bias_v = $&value"
 let value = -i(vdrv)
 echo "vdd_drv_current_a = $&value"
-let value = @q.xbuf.xq1p.qnpn13g2[ic]
-echo "buffer_ic_p_a = $&value"
-let value = @q.xbuf.xq1n.qnpn13g2[ic]
-echo "buffer_ic_n_a = $&value"
+let value = abs(l.xbuf.xlep.l1#branch)
+echo "buffer_i_p_a = $&value"
+let value = abs(l.xbuf.xlen.l1#branch)
+echo "buffer_i_n_a = $&value"
 let supply = v(vdd_drv)
 set high = $&supply
 
