@@ -20,11 +20,11 @@ from gadwall.figures import compression_point, tone_power_dbm  # noqa: E402
 from gadwall.logs import check_log  # noqa: E402
 
 FREQUENCY = 60e9
-LEVELS_DBM = np.arange(-38.0, -13.0, 3.0)
+LEVELS_DBM = np.arange(-34.0, -13.0, 3.0)
 CODE = 0
 WORKERS = 4
-CYCLES = 30
-SETTLED_CYCLES = 12
+CYCLES = 20
+SETTLED_CYCLES = 8
 STEPS_PER_CYCLE = 80
 
 DECK = """gadwall-phaser p1db at {level:.1f} dbm

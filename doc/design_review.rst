@@ -221,7 +221,10 @@ simulating it alone at the kit's corners. The findings and their fixes are below
      - serious
      - At the equalized point the RTPS alone still drops 2.8 to 2.9 dB across 57 to 64 GHz, with
        a slope that changes sign across resonance, so the active stages have about 0.2 dB left.
-     - The active stages made flat across the band at every corner. The row is at risk.
+     - The active stages staggered and flattened over the band, three recorded attempts. The
+       active chain varies by 0.60 to 1.23 dB over the corners, and the channel meets 3 dB at
+       tt, ss_hot and ss_cold but reads 3.91 dB at ff_cold, where the row stays in
+       signoff/pending.
      - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
 
 Cases from the second review of the plan

@@ -200,3 +200,15 @@ Flatness of the active stages
 Gain traded away by the first fit
   Cause: the first least-squares fit had no gain floor and gave up 3.2 dB at ss_hot.
   Fix: a floor on the chain gain at ss_hot in the later fits.
+
+Sign-off time
+  Cause: with 248 varactors on the kit's RF card and 96 HBT units the channel's operating
+  point costs about 25 ms an iteration, and gmin stepping takes about 630 iterations at ss_hot
+  (100 of them the failed direct attempt). A states run took 2 minutes at tt and 6 minutes at
+  ss_hot on an idle core, and the sign-off with its 80 mismatch samples ran over 100 minutes on
+  8 cores. The kit's sparse solver KLU was 2.7 times faster an iteration but needed 3.5 times
+  as many gmin steps, and .option bypass saved nothing.
+  Fix: the channel benches send every code that direct Newton cannot solve (every sign=1 code,
+  and every code away from tt) straight to dynamic gmin stepping with a factor of 3, which
+  takes about 370 iterations an operating point. The sign-off still needs several hundred
+  core-minutes, over two hours on a 2-core machine, and stays in signoff/pending.

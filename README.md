@@ -3,14 +3,16 @@
 gadwall-phaser is the per-antenna receive slice of a four-element 60 GHz phased array on IHP
 SG13G2. A two-stage differential HBT LNA amplifies the antenna signal, and its second stage
 commutates the output current for 0 or 180 degrees. A differential reflection-type phase
-shifter (RTPS) then adds 0 to about 190 degrees, and a cascode buffer drives the 100 ohm
+shifter (RTPS) then adds 0 to about 170 degrees, and a cascode buffer drives the 100 ohm
 differential port of the array combiner. Five code bits and a sign bit select 64 codes, and a
-fixed table picks the 32 codes nearest to 32 states spaced 11.25 degrees apart.
+fixed table picks one code for each of 32 states spaced 11.25 degrees apart.
 
 The RTPS loads are the distinctive part. Each load is a 5-bit binary-weighted bank of
 sg13_lv_nmos varactors, and every bit has its own inverter that drives its varactors rail to
 rail, so each varactor sits at a flat end of its C-V curve. The phase then does not move with
-noise or drift on the control lines.
+noise or drift on the control lines. A 10 ohm rppd between each hybrid port and its tank
+(the shunt inductor and the bank) evens out the load loss over the codes, and the gate bias is
+0.73 vdd from a divider, so that the gate oxide keeps the RF swing within 1.32 V.
 
 ```
  rfin_p/n --> lna --> sign --> rtps --> buffer --> rfout_p/n     (every arrow AC-coupled)
@@ -19,44 +21,82 @@ noise or drift on the control lines.
  iref ---> bias --------+--+-- signdrv <-- sign    +-- code0..code4 (0 / vdd_drv)
 ```
 
-## Results at typical
+## Results
 
-Every figure below comes from the schematic, simulated by `signoff run signoff/channel.toml`
-(no block is drawn yet). The tt column is the typical corner without mismatch, and the last
-column is the worst corner of tt, ss_hot, ss_cold and ff_cold. RMS phase error includes 20
-fixed-seed mismatch samples at each corner.
+Every figure below comes from the channel with the extracted rload (its signing netlist from
+`make layout`) and the other blocks as schematics, run with `signoff sim signoff/channel.toml
+BENCH --corner CORNER --samples 0`, one bench at one corner, on the committed table. These
+single-corner runs are nominal, without mismatch. The whole sign-off (`make test`) has not been
+run to its end on this design. Of its mismatch samples only the first four at tt were read,
+which gave an RMS phase error of 2.47 to 2.57 degrees and an RMS gain error of 0.98 to
+1.00 dB. A dash marks a row that was not run at that corner.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.3 dB | 7.8 dB (ss_hot) | met |
-| RMS phase error at 60 GHz, with mismatch | at most 7 deg | 1.9 to 2.1 deg | 4.2 deg (ss_hot) | met |
-| RMS gain error at 60 GHz | at most 1.5 dB | 1.79 dB | 2.11 dB (ss_hot) | unmet |
-| drop below each state's peak, 57 to 64 GHz | at most 3 dB | 2.92 dB | 5.44 dB (ss_hot) | unmet |
-| differential S11, 57 to 64 GHz | at most -8 dB | -17.4 dB | -13.5 dB (ff_cold) | met |
-| noise figure at 60 GHz, worst state | at most 8 dB | 3.6 dB | 6.4 dB (ss_hot) | met |
-| power | at most 60 mW | 39.7 mW | tt only | met |
-| widest gap of the 64 codes at 60 GHz | at most 11.25 deg | 9.8 deg | tt only | met |
-| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 14.4 dB | 6.5 dB (ss_hot) | met |
-| lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | met |
-| RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.7 deg | 9.7 deg (ss_hot) | unmet |
-| input P1dB at 60 GHz (stretch) | at least -25 dBm | -21.9 dBm | tt only | met |
-| model against transistors | at most 1.5 deg | | | not built |
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.0 dB | 10.2 dB | 15.1 dB | 17.9 dB |
+| RMS phase error at 60 GHz | at most 7 deg | 2.50 deg | 4.91 deg | 4.05 deg | 3.43 deg |
+| RMS gain error at 60 GHz | at most 1.5 dB | 0.99 dB | 1.08 dB | 0.92 dB | 0.99 dB |
+| drop below each state's peak, 57 to 64 GHz | at most 3 dB | 2.94 dB | 1.44 dB | 1.73 dB | 3.91 dB (unmet) |
+| differential S11, 57 to 64 GHz | at most -8 dB | -14.9 dB | -13.8 dB | -15.7 dB | -12.4 dB |
+| noise figure at 60 GHz, worst state | at most 8 dB | - | 5.94 dB | - | - |
+| power at typical | at most 60 mW | 54.0 mW | | | |
+| widest gap of the 64 codes at 60 GHz | at most 11.25 deg | 9.55 deg | | | |
+| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 13.6 dB | 9.37 dB | - | - |
+| lowest mu, 1 to 450 GHz, both modes | at least 1 | - | 1.0001 | - | - |
+| RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.02 deg | 11.0 deg | 9.39 deg | 8.28 deg |
+| input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.0 dBm | | | |
+| model against transistors | at most 1.5 deg | not built | | | |
 
-The project's own rows in signoff/channel.toml are met at every corner. The lowest V_CE of a
-lower HBT is 0.48 V (sign transconductor, ss_cold) against 0.45 V. The RTPS range is at least
-184 degrees (ss_cold) against 180 degrees, the iref pin stays at or below 0.84 V, and the
-ringing ratio after an input kick at ff_cold is 1.8e-8. The hybrid and rtps benches are not
-used by any row, so signoff does not run them. They run by hand with
-`signoff sim signoff/channel.toml hybrid` (or rtps).
+The project's own rows give these figures on the same runs. The RTPS range of the extracted
+load between 50 ohm ports is 170.8, 160.6, 163.8 and 179.5 degrees at tt, ss_hot, ss_cold and
+ff_cold (signoff run signoff/rload.toml), short of the 180 degrees of the rtps_range row, and
+171.0 degrees into the buffer at tt. The loss of the rtps spreads over 3.7 dB of its codes at
+tt against 5.5 dB. The peak varactor gate voltage at -25 dBm in at ff_cold is 1.274 V
+against 1.32 V, and the ringing ratio after an input kick at ff_cold is 2.9e-8. The lowest
+V_CE of a lower HBT is 0.480 V (sign transconductor, ss_cold) against 0.45 V, the reference
+npn keeps 0.585 V at ss_hot, the iref pin stays at or below 0.92 V, and the tank wiring
+estimate is 0.134 ohm an arm against 0.2 ohm. The hybrid's split at 60 GHz is 0.39 degrees
+from the analytic coupled line, and its coupled port 0.0006 dB.
 
-The lowest mu lies at 1 GHz, where the coupling caps leave the channel close to an open at
-both ports. From 200 to 451 GHz mu stays at 1.17 or more at every corner (1.175 at ff_cold), from the
-stability runs of the same sign-off.
+signoff run signoff/rload.toml gives SIGNOFF OPEN: DRC, LVS, the extraction and the wiring
+row pass, and the rtps_range row stands in signoff/pending. The table comes from the codes
+bench at tt with the extracted rload (`make table`): RMS phase error 2.50 degrees and RMS gain
+error 0.99 dB at tt.
 
-The RTPS limits two rows. The sg13_lv_nmos varactors of the kit's RF model have a Q of only 3
-to 7 at 60 GHz, so the RTPS loss ranges from about 3.7 dB to 11 dB over the codes and the gain
-error and flatness rows are not met. doc/failures.rst gives the cause, and signoff/pending
-lists every row and part that is still open.
+The RTPS limits the range. The drawn bank adds about 35 fF a half, and the kit's post-layout
+varactor card drops the fringe that the schematic card adds, so the extracted range is about
+18 degrees short of the schematic's at 48 pH, and no inductance restores it. The table
+absorbs the shortfall at tt, and the nominal RMS phase error at the other corners stays within
+the specification's 7 degrees. The flatness row is missed at ff_cold (3.91 dB), where the
+active chain's gain rises towards 64 GHz while the RTPS still drops about 2.5 dB by itself.
+doc/failures.rst gives each cause and the attempts, and signoff/pending lists every row and
+part that is still open.
+
+
+## Layout
+
+rload is the drawn core, and both loads of the RTPS are this one cell (63.0 x 22.4 um).
+layout/rload.py places the kit's device generators in Magic and writes build/layout/rload.gds.
+
+![rload layout](doc/rload_layout.png)
+
+Each arm holds its own row of 62 varactor fingers. Row p lies above the centre line and row n
+is its mirror image below it. Within a row every bit is split into two equal segments placed
+symmetrically about the vertical centre line, with bit 4 outermost and bit 0 in the middle,
+and two dummy fingers tied to vss close each row end. Each finger is contacted at its outer
+end, so the tank metal stays on the outer side: a metal1 to metal5 via wall under a TopMetal1
+strap, fed at its middle. The control diffusions are collected on the inner side, and the
+control bar of every segment drops on metal2 to the centre line, where it meets the mirrored
+segment of the other arm, so the RF current of one arm closes into the other through a short
+column. The inverters sit at the left end and the equalizing resistors along the straps.
+
+Extracted, each tank node has 19 fF to vss, 1.8 fF to the other arm and 5.5 fF to the control
+nodes, and each rf pin 6.9 fF to vss, about 35 fF a half in the differential mode. The
+extraction is capacitance only, so the tank wiring resistance is estimated from the drawn
+geometry (0.134 ohm an arm: via walls, strap, stubs and the one-ended gate contact) and
+layout/tank.py writes it into the netlist that signs off as the kit's Rparasitic element,
+together with rfmode=1 on every varactor. The tank_wire row of signoff/rload.toml holds the
+estimate to 0.2 ohm.
 
 ## Commands
 
@@ -64,32 +104,48 @@ The main job runs the channel at typical over the 64 codes and prints its result
 
     make channel
 
-The tests (the measurement package's unit tests, then the whole sign-off at every corner with
-its mismatch samples) run with:
+The tests (the measurement package's unit tests, the layout, then the whole sign-off of
+signoff/rload.toml and signoff/channel.toml at every corner with the mismatch samples) run
+with:
 
     make test
 
-`make table` remakes the code table in tables/ from the codes bench at typical. The table is a
-generated file and is committed with its generator (gadwall/table.py).
+Both make the Python environment in .venv from requirements.txt first. Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws rload, extracts it and writes the netlist that signs off into build/layout |
+| `make table` | remakes the code table in tables/ from the codes bench at tt with the extracted rload |
+| `make loads` | prints the load loss of every code at tt for the schematic and the extracted rload |
+| `make crossings` | runs the block benches at the crossings of sweeps/crossings.toml and writes doc/crossings.rst |
+| `make picture` | redraws doc/rload_layout.png |
+
+The code table, doc/crossings.rst and the layout picture are generated files, committed with
+their generators (gadwall/table.py, gadwall/crossings.py, layout/picture.py).
 
 ## Tools
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the packages
-of requirements.txt (scikit-rf for the S-parameters), and `signoff`, the sign-off command of
-this machine. `signoff run signoff/channel.toml` runs every bench at the corners of
-signoff/corners.toml and holds each figure to the rows of signoff/channel.limits.toml. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item is listed in signoff/pending, which .ci/run prints.
+The project needs ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
+a Python with the klayout module in `$PYTHON_EXE` for the layout, Python 3 with venv for the
+packages of requirements.txt (scikit-rf for the S-parameters), and `signoff`, the sign-off
+command of this machine. `signoff run signoff/channel.toml` runs every bench at the corners of
+signoff/corners.toml and holds each figure to the rows of signoff/channel.limits.toml and the
+project's own rows. `signoff run signoff/rload.toml` checks the drawn load alone: DRC, LVS,
+the extraction and its rows. The last line of each run is the verdict, and only `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending,
+which .ci/run prints.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps, channel) |
+| circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel) |
 | models/ | lumped models outside the drawn core: the coupled-line hybrid and the inductors (Q of 15 at 60 GHz) |
 | benches/ | ngspice testbenches, one a bench of signoff/channel.toml, and the P1dB command bench |
-| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure |
+| layout/ | the rload layout script, the netlist it signs off with, the wiring row's bench and the picture |
+| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table |
 | tables/ | the code table (generated) |
-| signoff/ | the sign-off configuration, the locked limits and corners, and the pending list |
-| tests/ | unit tests of gadwall, with their cases in tests/cases/ |
-| doc/ | the design review and the design failures |
+| signoff/ | the two sign-off configurations, the locked limits and corners, and the pending list |
+| sweeps/ | the configuration of the crossing runs, which the sign-off does not run |
+| tests/ | unit tests of gadwall with their cases in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the design failures, the crossings and the layout picture |
