@@ -105,8 +105,8 @@ names the bench or run that covers the finding.
      - A planted fault that swaps the quad bases adds exactly 180 degrees to every code, which
        the mean removal erases.
      - The planted fault ties qb_n to qb_p instead.
-     - The fault itself, caught by s21 and function. Not planted yet, and listed in
-       signoff/pending.
+     - The planted fault tests/faults/quad_bases_tied.patch, which the s21 row catches. Its
+       64 codes still leave no gap over 11.25 degrees, so function_tt alone would miss it.
    * - DR13
      - minor
      - A hybrid built as two 240/42 ohm couplers makes each half see 100 ohm, so the ports
