@@ -1,4 +1,4 @@
-gadwall-phaser stability, all 64 codes from 1 to 450 ghz
+gadwall-phaser stability, all 64 codes from 1 to 453 ghz in 4 ghz steps
 .include benches/fixture.spice
 .include benches/ports.spice
 .control
@@ -37,7 +37,7 @@ while k < length(all_codes)
   else
     optran 1 1 1 0 1u 0
   end
-  sp lin 226 1e9 451e9
+  sp lin 114 1e9 453e9
   wrdata sp_{$&n}.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
   destroy
   setplot const

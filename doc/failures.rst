@@ -210,5 +210,7 @@ Sign-off time
   as many gmin steps, and .option bypass saved nothing.
   Fix: the channel benches send every code that direct Newton cannot solve (every sign=1 code,
   and every code away from tt) straight to dynamic gmin stepping with a factor of 3, which
-  takes about 370 iterations an operating point. The sign-off still needs several hundred
-  core-minutes, over two hours on a 2-core machine, and stays in signoff/pending.
+  takes about 370 iterations an operating point (210 at tt). The stability sweep runs in 4 GHz
+  steps from 1 to 453 GHz, and the P1dB bench takes seven levels of 20 cycles. The sign-off
+  still needs several hundred core-minutes, over two hours on a 2-core machine, and stays in
+  signoff/pending.
