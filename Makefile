@@ -46,7 +46,7 @@ RESULTS = $(foreach bench,$(MAIN),build/signoff/channel.sim.$(bench)/spec/table.
 # the channel at typical over the 64 codes, with its results table
 # signoff sim exits 1 on a missed row too, so a bench that did not run is found as
 # "not measured" in its table instead
-channel: $(VENV)/ready
+channel: $(VENV)/ready layout
 	@for bench in $(MAIN); do $(SIGNOFF) sim $(CONFIG) $$bench $(TYPICAL); done; true
 	@echo
 	@head -n 2 $(firstword $(RESULTS))
@@ -54,7 +54,7 @@ channel: $(VENV)/ready
 	@! grep -q "not measured" $(RESULTS)
 
 # code table from the channel at typical
-table: $(VENV)/ready
+table: $(VENV)/ready layout
 	$(SIGNOFF) sim $(CONFIG) codes $(TYPICAL)
 	$(PYTHON) -m gadwall.table build/signoff/channel.sim.codes/spec/codes/tt/codes.csv \
 	  "the codes bench at tt, with the extracted rload"
