@@ -205,8 +205,8 @@ Sign-off time
   Cause: with 248 varactors on the kit's RF card and 96 HBT units the channel's operating
   point costs about 25 ms an iteration, and gmin stepping takes about 630 iterations at ss_hot
   (100 of them the failed direct attempt). A states run took 2 minutes at tt and 6 minutes at
-  ss_hot on an idle core, and the sign-off with its 80 mismatch samples ran over 100 minutes on
-  8 cores. The kit's sparse solver KLU was 2.7 times faster an iteration but needed 3.5 times
+  ss_hot on an idle core, and from the first states runs of a sign-off on 8 cores the whole
+  sign-off with its 80 mismatch samples was estimated at over 100 minutes. The kit's sparse solver KLU was 2.7 times faster an iteration but needed 3.5 times
   as many gmin steps, and .option bypass saved nothing.
   Fix: the channel benches send every code that direct Newton cannot solve (every sign=1 code,
   and every code away from tt) straight to dynamic gmin stepping with a factor of 3, which
