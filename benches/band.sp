@@ -20,13 +20,9 @@ echo "i_buffer_p_ma = $&stage"
 let stage = 1e3 * abs(l.xchannel.xbuffer.xlen.l1#branch)
 echo "i_buffer_n_ma = $&stage"
 * direct newton fails at ss, ff and every sign=1 code (doc/failures.rst), so those codes go
-* straight to gmin stepping, which away from tt converges in about 40 % fewer iterations in
-* steps of 3 than of 10, while at tt steps of 3 take twice as many
+* straight to gmin stepping, which saves the 100 iterations of the failed attempt
 setplot const
 let supply = @vdd[dc]
-if abs(supply - 1.5) gt 0.001
-  option gminfactor=3
-end
 let k = 0
 while k < length(table_codes)
   let n = table_codes[k]

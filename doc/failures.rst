@@ -209,8 +209,11 @@ Sign-off time
   sign-off with its 80 mismatch samples was estimated at over 100 minutes. The kit's sparse solver KLU was 2.7 times faster an iteration but needed 3.5 times
   as many gmin steps, and .option bypass saved nothing.
   Fix: the channel benches send every code that direct Newton cannot solve (every sign=1 code,
-  and every code away from tt) straight to dynamic gmin stepping with a factor of 3, which
-  takes about 370 iterations an operating point (210 at tt). The stability sweep runs in 4 GHz
-  steps from 1 to 453 GHz, and the P1dB bench takes seven levels of 20 cycles. The sign-off
-  still needs several hundred core-minutes, over two hours on a 2-core machine, and stays in
-  signoff/pending.
+  and every code away from tt) straight to dynamic gmin stepping, which saves the 100
+  iterations of the failed attempt: about 210 an operating point at tt, 200 at ss_cold and
+  ff_cold and 530 at ss_hot. Finer gmin steps (a factor of 3) took 350 at ss_hot but twice as
+  many at tt, and at ss_cold and ff_cold the dynamic stepping failed with them and fell back to
+  true gmin stepping (1,400 iterations), so the default factor of 10 stays. The stability
+  sweep runs in 4 GHz steps from 1 to 453 GHz, and the P1dB bench takes seven levels of 20
+  cycles. The sign-off still needs several hundred core-minutes, over two hours on a 2-core
+  machine, and stays in signoff/pending.
