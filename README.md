@@ -27,9 +27,10 @@ Every figure below comes from the channel with the extracted rload (its signing 
 `make layout`) and the other blocks as schematics, run with `signoff sim signoff/channel.toml
 BENCH --corner CORNER --samples 0`, one bench at one corner, on the committed table. These
 single-corner runs are nominal, without mismatch. The whole sign-off (`make test`) has not been
-run to its end on this design. Of its mismatch samples only the first four at tt were read,
-which gave an RMS phase error of 2.47 to 2.57 degrees and an RMS gain error of 0.98 to
-1.00 dB. A dash marks a row that was not run at that corner.
+run to its end on this design. Of its mismatch samples, the 20 at tt gave an RMS phase error
+of 2.44 to 2.70 degrees and S21 of 14.6 dB or more, and the first 14 at ss_hot gave 4.72 to
+5.16 degrees and S21 of 9.85 dB or more (row s21_mismatch). The samples at ss_cold and ff_cold
+were not read. A dash marks a row that was not run at that corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
