@@ -85,13 +85,13 @@ def make_gain_table(phases, gains, phase_bound_deg=2.5, resolution_deg=0.05):
     phases, gains = _checked(phases), _checked(gains)
     if len(phases) != len(gains):
         raise MeasurementError("a table needs a gain for every phase")
+    levels = np.linspace(gains.min(), gains.max(), 41)
     best = None
     for offset in np.arange(0.0, STEP_DEG, resolution_deg):
         targets = offset + STEP_DEG * np.arange(STATES)
         distance = wrap(phases[None, :] - targets[:, None])
         candidates = np.argsort(np.abs(distance), axis=1)[:, :CANDIDATES]
         errors = np.take_along_axis(distance, candidates, axis=1)
-        levels = np.linspace(gains.min(), gains.max(), 41)
         cost = ((gains[candidates][None, None] - levels[None, :, None, None]) ** 2
                 + WEIGHTS[:, None, None, None] * errors[None, None] ** 2)
         picks = np.argmin(cost, axis=3).reshape(-1, STATES)
