@@ -197,11 +197,17 @@ simulating it alone at the kit's corners. The findings and their fixes are below
      - In every sign=1 code Newton failed at the operating point with a NaN in the HBT
        self-heating, and gmin stepping took 0.4 to 3.8 s a code (17 s at ss_hot once the bank
        was doubled), so the sign-off did not fit a 2-core machine.
-     - Not mended. The failures come from the signdrv cascodes starting off at sign=1 and from
-       the kit's self-heating, which fails direct Newton for a lone npn13G2 at 70 C and above.
-       Nine circuit changes and a .nodeset start were tried (see the design failures). The
-       sign-off stays open in signoff/pending for a 2-core machine.
-     - The minutes that .ci/run prints.
+     - Mended in the benches, not in the circuit. The failures come from the signdrv cascodes
+       starting off at sign=1 and from the kit's self-heating, which fails direct Newton for a
+       lone npn13G2 at 70 C and above; nine circuit changes were tried and none converged
+       directly at every corner (see the design failures). The channel benches now solve
+       codes 0 and 63 once from a cold start and start every code of that sign from its own
+       solution by .nodeset, so direct Newton takes about 20 iterations a code; the signing
+       netlist merges the parallel varactors (2,733 unknowns instead of 12,107) and the
+       benches use KLU. That the circuit still needs gmin stepping from the simulator's own
+       start stays in signoff/pending.
+     - The "# sweeps" line of each channel bench log, which counts the operating points that
+       fell back to gmin stepping, and the minutes that .ci/run prints.
    * - DR23
      - serious
      - An rsil equalizer moves +32 % at ss_hot and -24 % at ff_cold, which costs range and 2 to

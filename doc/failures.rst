@@ -167,12 +167,22 @@ Direct Newton fails at the operating point
   Fix: none in the circuit. Resistive keep-alives, a resistor tail, a 5k cascode base
   resistor, 200 ohm cascode emitter resistors, Nx=2 cascodes, both steering gates driven from
   inverters, grounded-source switches and a 24k sign base feed were each tried, and none
-  converged directly at every corner. A start for Newton from .nodeset lines was tried as
-  well: every node of the channel outside the rtps set to the mean of its two sign states
-  converged directly in 20 to 45 iterations where the values came from the same corner, but
+  converged directly at every corner. A start for Newton from .nodeset lines with every node
+  of the channel outside the rtps set to the mean of its two sign states was tried as well:
   values from tt sent ss_hot, ss_cold and ff_cold into gmin stepping that took longer than
-  from the simulator's own start, so it was dropped. Dynamic gmin stepping finds every
-  operating point, in about 500 iterations at ss_hot against about 20 for a direct solve.
+  from the simulator's own start, and at tt one mismatch sample gave NaN and another left the
+  reference current oscillating between iterations, so it was dropped.
+  The fix is in the benches, not the circuit: each sign starts from its own solution. A cold
+  deck solves codes 0 and 63 by gmin stepping, and every code of that sign is then started
+  from .nodeset lines on the pins, the nets of the active blocks and the HBT thermal nodes.
+  Direct Newton then converges in about 20 iterations a code at all four corners, mismatch
+  samples included. In one ss_hot mismatch sample of the three read, the 16 sign=1 codes fell
+  back to gmin stepping and gave the same results. The circuit itself still needs gmin
+  stepping from the simulator's own start, and signoff/pending says so.
+  The cost of .nodeset grows with its lines: with the merged varactors an iteration took 18 ms
+  with 782 lines, 8.2 ms with 337 and 5.2 ms with 163, against 0.7 ms in gmin stepping. The
+  lines are therefore kept to the pins, the active nets and the thermal nodes; without the
+  thermal nodes every code fell back to gmin stepping.
 
 Flatness of the active stages
   Cause: the tuned loads of the lna, sign stage and buffer resonate near 59 GHz at tt and
@@ -208,12 +218,16 @@ Sign-off time
   ss_hot on an idle core, and from the first states runs of a sign-off on 8 cores the whole
   sign-off with its 80 mismatch samples was estimated at over 100 minutes. The kit's sparse solver KLU was 2.7 times faster an iteration but needed 3.5 times
   as many gmin steps, and .option bypass saved nothing.
-  Fix: the channel benches send every code that direct Newton cannot solve (every sign=1 code,
-  and every code away from tt) straight to dynamic gmin stepping, which saves the 100
-  iterations of the failed attempt: about 210 an operating point at tt, 200 at ss_cold and
-  ff_cold and 530 at ss_hot. Finer gmin steps (a factor of 3) took 350 at ss_hot but twice as
-  many at tt, and at ss_cold and ff_cold the dynamic stepping failed with them and fell back to
-  true gmin stepping (1,400 iterations), so the default factor of 10 stays. The stability
-  sweep runs in 4 GHz steps from 1 to 453 GHz, and the P1dB bench takes seven levels of 20
-  cycles. The sign-off still needs several hundred core-minutes, over two hours on a 2-core
-  machine, and stays in signoff/pending.
+  Fix: the channel benches send every code that direct Newton cannot solve straight to
+  dynamic gmin stepping, which saves the 100 iterations of the failed attempt; finer gmin
+  steps (a factor of 3) failed over to true gmin stepping at ss_cold and ff_cold, so the
+  default factor of 10 stays. The stability sweep runs in 4 GHz steps from 1 to 453 GHz, and
+  the P1dB bench takes seven levels of 20 cycles. With these alone the last sign-off took
+  101 minutes in CI.
+  Then the signing netlist of the loads writes the parallel rfmode=1 varactors of each bit and
+  arm as one instance with m set to their count (124 units become 15 instances, the channel's
+  unknowns fall from 12,107 to 2,733, and the rload figures are identical), and the channel
+  benches start each sign from its own solution (above) with the KLU solver. Timed one bench
+  at one corner on an idle core: states at ss_hot 116 s to about 10 s, codes 97 to 22 s,
+  stability 114 to 29 s, and rload at tt 52 to 4.5 s. The noise bench keeps the default
+  sparse solver, because the simulator does not support KLU for .noise.

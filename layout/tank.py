@@ -5,6 +5,17 @@ usage: python3 layout/tank.py EXTRACTED SCHEMATIC WIRE OUTPUT
 
 Every varactor (an sg13_lv_nmos whose gate is tank_p or tank_n) gets rfmode=1, and each
 arm's gates move behind the tank wiring estimate of WIRE.
+
+The varactors of one bit and arm lie in parallel on the same four nets, and are written as one
+instance with m set to their count, as LVS merges parallel devices. The kit passes m to the
+model's mult, so the nominal circuit is the same (the rload bench at tt prints the same figures
+to every digit), and the junction geometry of merged devices is shared out evenly, which keeps
+each net's total area and perimeter. Under mismatch the kit draws one delvto and factuo for the
+instance with its sigma divided by sqrt(m): the variance of the bit's summed capacitance is
+that of its units drawn apart, to first order, though each sample draws other numbers. Magic
+lumps a net's diffusion onto one device and gives the others as=0, for which the kit computes
+its own geometry, so those two kinds merge apart. Devices with rfmode=0 (inverters and dummies)
+keep their own instances.
 """
 
 import re
@@ -22,8 +33,59 @@ FLOATING = re.compile(r"^Rfloat\S*\s+\S+\s+0\s+1e15\s*$")
 WIRE = "Rwire_{arm} tank_{arm} tank_{arm}_gates {r:.4f} tc1=0.00353"
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?$", re.I)
+SHARED = ("as", "ad", "ps", "pd")
+
+
 class NetlistError(Exception):
     pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def merge(lines):
+    """Parallel rfmode=1 varactors as one instance with m; other lines as they were."""
+    out, groups = [], {}
+    for text in lines:
+        fields = text.split()
+        if not (fields and fields[0][0] in "xX" and "rfmode=1" in fields):
+            out.append(text)
+            continue
+        nets, model = fields[1:5], fields[5]
+        params = dict(field.split("=", 1) for field in fields[6:])
+        if "m" in params:
+            raise NetlistError(f"{fields[0]} already has m")
+        # the kit computes its own junction geometry for a device given as=0, so those
+        # devices merge only with each other
+        given = value(params.get("as", "0")) > 1e-50
+        key = (model, *nets, given, *sorted((k, v) for k, v in params.items() if k not in SHARED))
+        if key not in groups:
+            groups[key] = {"name": fields[0], "nets": nets, "model": model, "params": params,
+                           "count": 0, "shared": {k: 0.0 for k in SHARED}}
+            out.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for name in SHARED:
+            group["shared"][name] += value(params.get(name, "0"))
+    merged = []
+    for item in out:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        group = groups[item]
+        params = dict(group["params"])
+        for name in SHARED:
+            params[name] = f"{group['shared'][name] / group['count']:.6e}"
+        params["m"] = str(group["count"])
+        merged.append(" ".join([group["name"], *group["nets"], group["model"]]
+                               + [f"{k}={v}" for k, v in params.items()]))
+    return merged
 
 
 def varactors(lines):
@@ -96,12 +158,14 @@ def main(argv):
         lines, found = mend(open(extracted).readlines(), wire)
         if found != expected:
             raise NetlistError(f"varactors per arm {found}, the schematic has {expected}")
+        lines = merge(lines)
     except (OSError, NetlistError) as error:
         print(f"tank.py: {error}", file=sys.stderr)
         return 1
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"tank.py: {sum(found.values())} varactors with rfmode=1, wiring "
+    instances = sum(1 for line in lines if "rfmode=1" in line.split())
+    print(f"tank.py: {sum(found.values())} varactors with rfmode=1 as {instances} instances, wiring "
           + ", ".join(f"{arm} {wire[arm]:.4f} ohm" for arm in ARMS))
     return 0
 

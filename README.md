@@ -136,15 +136,25 @@ the extraction and its rows. The last line of each run is the verdict, and only 
 is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending,
 which .ci/run prints.
 
+Two things keep the sign-off short. The signing netlist of rload writes the parallel rfmode=1
+varactors of each bit and arm as one instance with m set to their count (124 units as 15
+instances), which takes the channel from 12,107 unknowns to 2,733 with the same rload figures.
+The channel cannot be solved by direct Newton from the simulator's own start at ss_hot,
+ss_cold, ff_cold or any sign=1 code, so benches/warm.py solves codes 0 and 63 once by gmin
+stepping, writes their operating points as .nodeset lines on the pins, the nets of the active
+blocks and the HBT thermal nodes, and starts every code of that sign from them, with the KLU
+solver except in the noise bench. Each bench log says how many operating points fell back to
+gmin stepping.
+
 ## Repository
 
 | path | contents |
 |---|---|
 | circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel) |
 | models/ | lumped models outside the drawn core: the coupled-line hybrid and the inductors (Q of 15 at 60 GHz) |
-| benches/ | ngspice testbenches, one a bench of signoff/channel.toml, and the P1dB command bench |
+| benches/ | ngspice testbenches, one a bench of signoff/channel.toml, the P1dB command bench, and warm.py, which runs the states, codes, band, noise and stability decks with each sign started from its own solution |
 | layout/ | the rload layout script, the netlist it signs off with, the wiring row's bench and the picture |
-| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table |
+| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts |
 | tables/ | the code table (generated) |
 | signoff/ | the two sign-off configurations, the locked limits and corners, and the pending list |
 | sweeps/ | the configuration of the crossing runs, which the sign-off does not run |
