@@ -205,7 +205,8 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        solution by .nodeset, so direct Newton takes about 20 iterations a code; the signing
        netlist merges the parallel varactors (2,733 unknowns instead of 12,107) and the
        benches use KLU. That the circuit still needs gmin stepping from the simulator's own
-       start stays in signoff/pending.
+       start stays in signoff/pending. The whole sign-off took 12 minutes in .ci/run on two
+       cores.
      - The "# sweeps" line of each channel bench log, which counts the operating points that
        fell back to gmin stepping, and the minutes that .ci/run prints.
    * - DR23

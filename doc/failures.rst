@@ -177,7 +177,9 @@ Direct Newton fails at the operating point
   from .nodeset lines on the pins, the nets of the active blocks and the HBT thermal nodes.
   Direct Newton then converges in about 20 iterations a code at all four corners, mismatch
   samples included. In one ss_hot mismatch sample of the three read, the 16 sign=1 codes fell
-  back to gmin stepping and gave the same results. The circuit itself still needs gmin
+  back to gmin stepping and gave the same results. In the whole sign-off of commit a5e48c6,
+  5 of the 20 ss_hot mismatch samples of the states bench fell back for one sign (for both in
+  one sample); every other run of the channel benches solved every code directly. The circuit itself still needs gmin
   stepping from the simulator's own start, and signoff/pending says so.
   The cost of .nodeset grows with its lines: with the merged varactors an iteration took 18 ms
   with 782 lines, 8.2 ms with 337 and 5.2 ms with 163, against 0.7 ms in gmin stepping. The
@@ -231,3 +233,4 @@ Sign-off time
   at one corner on an idle core: states at ss_hot 116 s to about 10 s, codes 97 to 22 s,
   stability 114 to 29 s, and rload at tt 52 to 4.5 s. The noise bench keeps the default
   sparse solver, because the simulator does not support KLU for .noise.
+  The whole sign-off then took 12 minutes in .ci/run on two cores.

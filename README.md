@@ -23,27 +23,26 @@ noise or drift on the control lines. A 10 ohm rppd between each hybrid port and 
 
 ## Results
 
-Every figure below comes from the channel with the extracted rload (its signing netlist from
-`make layout`) and the other blocks as schematics, run with `signoff sim signoff/channel.toml
-BENCH --corner CORNER --samples 0`, one bench at one corner, on the committed table. These
-single-corner runs are nominal, without mismatch. The whole sign-off (`make test`) has not been
-run to its end on this design. Of its mismatch samples, the 20 at tt gave an RMS phase error
-of 2.44 to 2.70 degrees and S21 of 14.6 dB or more, and the first 14 at ss_hot gave 4.72 to
-5.16 degrees and S21 of 9.85 dB or more (row s21_mismatch). The samples at ss_cold and ff_cold
-were not read. A dash marks a row that was not run at that corner.
+Every figure below comes from the whole sign-off (`make test`) as .ci/run ran it on a clean
+clone of commit a5e48c6 with two cores, which took 12 minutes: the channel with the extracted
+rload (its signing netlist from `make layout`) and the other blocks as schematics, on the
+committed table. The rows at each corner are nominal runs; the RMS phase error also ran on 20
+mismatch samples a corner, and S21 on 20 mismatch samples at ss_hot (row s21_mismatch, 9.81
+to 10.55 dB against 6 dB). A dash marks a row that the sign-off does not run at that corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.0 dB | 10.2 dB | 15.1 dB | 17.9 dB |
 | RMS phase error at 60 GHz | at most 7 deg | 2.50 deg | 4.91 deg | 4.05 deg | 3.43 deg |
+| the same, 20 mismatch samples | at most 7 deg | 2.44 to 2.79 deg | 4.72 to 5.49 deg | 3.88 to 4.58 deg | 2.90 to 3.62 deg |
 | RMS gain error at 60 GHz | at most 1.5 dB | 0.99 dB | 1.08 dB | 0.92 dB | 0.99 dB |
 | drop below each state's peak, 57 to 64 GHz | at most 3 dB | 2.94 dB | 1.44 dB | 1.73 dB | 3.91 dB (unmet) |
 | differential S11, 57 to 64 GHz | at most -8 dB | -14.9 dB | -13.8 dB | -15.7 dB | -12.4 dB |
-| noise figure at 60 GHz, worst state | at most 8 dB | - | 5.94 dB | - | - |
+| noise figure at 60 GHz, worst state | at most 8 dB | 3.82 dB | 5.94 dB | 3.74 dB | 2.61 dB |
 | power at typical | at most 60 mW | 54.0 mW | | | |
 | widest gap of the 64 codes at 60 GHz | at most 11.25 deg | 9.55 deg | | | |
-| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 13.6 dB | 9.37 dB | - | - |
-| lowest mu, 1 to 450 GHz, both modes | at least 1 | - | 1.0001 | - | - |
+| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 13.6 dB | 9.37 dB | 14.1 dB | 16.4 dB |
+| lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
 | RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.02 deg | 11.0 deg | 9.39 deg | 8.28 deg |
 | input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.0 dBm | | | |
 | model against transistors | at most 1.5 deg | not built | | | |
@@ -144,7 +143,10 @@ ss_cold, ff_cold or any sign=1 code, so benches/warm.py solves codes 0 and 63 on
 stepping, writes their operating points as .nodeset lines on the pins, the nets of the active
 blocks and the HBT thermal nodes, and starts every code of that sign from them, with the KLU
 solver except in the noise bench. Each bench log says how many operating points fell back to
-gmin stepping.
+gmin stepping. In the sign-off of commit a5e48c6, 5 of the 20 mismatch samples of
+the states bench at ss_hot fell back to gmin stepping for the operating points of one sign (of
+both signs in one sample), and every other run solved every code directly. That sign-off took
+12 minutes on two cores.
 
 ## Repository
 
