@@ -179,8 +179,9 @@ Direct Newton fails at the operating point
   samples included. In one ss_hot mismatch sample of the three read, the 16 sign=1 codes fell
   back to gmin stepping and gave the same results. In the whole sign-off of commit a5e48c6,
   5 of the 20 ss_hot mismatch samples of the states bench fell back for one sign (for both in
-  one sample); every other run of the channel benches solved every code directly. The circuit itself still needs gmin
-  stepping from the simulator's own start, and signoff/pending says so.
+  one sample); every other run of the channel benches solved every code directly. The
+  circuit itself still needs gmin stepping from the simulator's own start, and
+  signoff/pending says so.
   The cost of .nodeset grows with its lines: with the merged varactors an iteration took 18 ms
   with 782 lines, 8.2 ms with 337 and 5.2 ms with 163, against 0.7 ms in gmin stepping. The
   lines are therefore kept to the pins, the active nets and the thermal nodes; without the

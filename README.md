@@ -28,7 +28,7 @@ clone of commit a5e48c6 with two cores, which took 12 minutes: the channel with 
 rload (its signing netlist from `make layout`) and the other blocks as schematics, on the
 committed table. The rows at each corner are nominal runs; the RMS phase error also ran on 20
 mismatch samples a corner, and S21 on 20 mismatch samples at ss_hot (row s21_mismatch, 9.81
-to 10.55 dB against 6 dB). A dash marks a row that the sign-off does not run at that corner.
+to 10.55 dB against 6 dB). An empty cell marks a row that the sign-off runs at tt only.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
