@@ -11,7 +11,7 @@ JOBS ?= 2
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff channel table cases layout picture crossings loads
+.PHONY: test unit signoff channel table cases layout picture crossings loads array plots touchstone
 
 test: unit layout signoff
 
@@ -72,6 +72,29 @@ crossings: $(VENV)/ready layout
 	-$(SIGNOFF) sim sweeps/crossings.toml bias lna sign buffer rload --samples 0 -j $(JOBS) \
 	  --out build/crossings
 	$(PYTHON) -m gadwall.crossings sweeps/crossings.toml build/crossings doc/crossings.rst
+
+# the model at one corner with its mismatch spread from 20 samples of its block runs, and the
+# four-element array built from it; the summaries and plots in doc/array are committed
+ARRAY_CORNER ?= tt
+ARRAY_SOURCE = model at $(ARRAY_CORNER) from the block runs (extracted rload), make array
+array: $(VENV)/ready layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(ARRAY_CORNER) --samples 20 -j $(JOBS) --out build/array/runs
+	$(PYTHON) -m gadwall.elements build/array/runs/spec/model $(ARRAY_CORNER) build/array "$(ARRAY_SOURCE)"
+	$(PYTHON) -m gadwall.array build/array/responses.npz build/array
+	mkdir -p doc/array
+	cp build/array/spread.md build/array/array.md build/array/pointing.png build/array/loss.png doc/array/
+
+# the datasheet's curves from the runs of make channel, committed in doc/plots
+plots: channel
+	$(PYTHON) -m gadwall.plots build/signoff \
+	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots" \
+	  doc/plots
+
+# Touchstone files of the 64 codes at tt, from the stability bench, left in build/touchstone
+touchstone: $(VENV)/ready layout
+	$(SIGNOFF) sim $(CONFIG) stability $(TYPICAL)
+	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.stability/spec/stability/tt build/touchstone \
+	  "the stability bench at tt, schematic channel with the extracted rload, make touchstone"
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

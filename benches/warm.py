@@ -121,29 +121,37 @@ def sweep(folder, bench, title, includes, netlist, control, sign, point):
     return run(folder, name, deck)
 
 
+def sweep_both_signs(bench, folder, includes):
+    """Solve the two starts and run the deck over each sign; returns the logs, start first."""
+    title, netlist, control = split_deck(ROOT / "benches" / f"{bench}.sp")
+    solves = "\n".join(SOLVE.format(code=code) for code in START_CODES)
+    start_log = run(folder, "start", f"{title} start\n{includes}{netlist}"
+                    + START.format(solves=solves))
+    logs = [sweep(folder, bench, title, includes, netlist, control, sign,
+                  read_operating_point(folder / f"start_{code}.raw"))
+            for sign, code in enumerate(START_CODES)]
+    return [start_log, *logs]
+
+
+def signoff_includes():
+    return (f".include {os.environ['SIGNOFF_HEADER']}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n")
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 benches/warm.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = Path(os.environ["SIGNOFF_DIR"])
-    includes = (f".include {os.environ['SIGNOFF_HEADER']}\n"
-                f".include {os.environ['SIGNOFF_NETLIST']}\n")
     try:
-        title, netlist, control = split_deck(ROOT / "benches" / f"{bench}.sp")
-        solves = "\n".join(SOLVE.format(code=code) for code in START_CODES)
-        start_log = run(folder, "start", f"{title} start\n{includes}{netlist}"
-                        + START.format(solves=solves))
-        logs = [sweep(folder, bench, title, includes, netlist, control, sign,
-                      read_operating_point(folder / f"start_{code}.raw"))
-                for sign, code in enumerate(START_CODES)]
+        start_log, *logs = sweep_both_signs(bench, folder, signoff_includes())
         figures = post.BENCHES[bench](folder)
         counts = [iterations(text) for text in [start_log, *logs]]
     except (MeasurementError, subprocess.TimeoutExpired) as error:
         print(f"warm {bench}: {error}", file=sys.stderr)
         return 1
-    gmin = sum(text.count("Starting dynamic gmin stepping") + text.count("Starting true gmin stepping")
-               for text in logs)
+    gmin = gmin_steps(logs)
     print(f"# start: {counts[0]} iterations for codes {START_CODES}")
     print(f"# sweeps: {counts[1]} and {counts[2]} iterations, {gmin} operating points by gmin stepping")
     # the deck's own figures, as the sign 0 sweep printed them
@@ -154,6 +162,11 @@ def main(argv):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def gmin_steps(logs):
+    return sum(text.count("Starting dynamic gmin stepping") + text.count("Starting true gmin stepping")
+               for text in logs)
 
 
 if __name__ == "__main__":

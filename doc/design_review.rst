@@ -49,7 +49,8 @@ names the bench or run that covers the finding.
        table maps code n onto 31 - n (106 degrees RMS).
      - One inverter per bit, and a code bit of 1 gives C_max.
      - The rtps bench prints the phase of each code, which falls steadily as the code and the
-       capacitance rise. The model row also covers it once the model is built.
+       capacitance rise. The model bench prints the capacitance step of each bit from the
+       extracted bank, and its bank_weights row holds each step to its binary weight.
    * - DR6
      - serious
      - sg13_lv varactors give a capacitance ratio of 1.5 at L = 0.13 um and need about
@@ -91,8 +92,9 @@ names the bench or run that covers the finding.
      - A model built on the lossless RTPS equation disagrees with the exact network by 1.3 to
        1.5 degrees at a varactor Q of 15 and 2.7 degrees at Q 10, against a 1.5 degree row.
      - The model uses the hybrid's four-port and the load reflection from Y = G + jB.
-     - The model row, with a unit test of the model against an analytic lossy RTPS. The model
-       is not built yet and stands in signoff/pending.
+     - The model row (0.02 to 0.09 degrees at the four corners), with unit tests of the model
+       against the textbook phase of ideal loads, the loss of a known conductance and the
+       lossy coupled lines.
    * - DR11
      - serious
      - A P1dB sweep of 20 levels in one transient deck needs about 250,000 steps, 0.7 to 2

@@ -235,3 +235,31 @@ Sign-off time
   stability 114 to 29 s, and rload at tt 52 to 4.5 s. The noise bench keeps the default
   sparse solver, because the simulator does not support KLU for .noise.
   The whole sign-off then took 12 minutes in .ci/run on two cores.
+
+Model loads from the lone unit varactor
+  Cause: the first model built each load as the lone schematic unit's on and off admittance
+  times an effective count of units per bit, fitted to each bit's capacitance in the
+  extracted bank. The schematic unit's card keeps the fringe of pre_layout=1, and its
+  conductance step is 29 % above the drawn bank's (a Q of the step of 3.6 against 4.6), so
+  the model's load lost up to 1.3 dB more than the extracted one near resonance and its phase
+  ran up to 4 degrees ahead. At tt the states differed from the transistors by up to
+  2.4 degrees and the lowest S21 by 1.3 dB.
+  Fix: each bit's admittance step, conductance and capacitance together, comes from the
+  extracted bank's own run with that bit alone, and the lone unit sizes only the mismatch
+  draws. The states then agree within 0.22 degrees at every corner, and the sum of the five
+  bit steps matches the run with every bit set within 0.1 dB and 0.02 degrees.
+
+Ten ports stop the simulator's .sp analysis
+  Cause: ngspice 45 never returns from .sp with ten or more ports, even on ten resistors.
+  The first model block deck, with the lna, the sign stage and the buffer on twelve ports,
+  ran for 12 minutes before it was stopped.
+  Fix: the sign stage has a block deck of its own, so that no deck has more than eight ports.
+
+Sign states drawn apart
+  Cause: the first mismatch draws gave each sign state of the sign stage its own gain and
+  phase. The two states share the transconductor and its bias, so the draws put a split of
+  about 2.9 degrees between the halves of the table, and the model's RMS phase error over 400
+  draws at tt reached 4.73 degrees where 20 transistor samples reach 2.79 degrees.
+  Fix: the sign stage takes one draw for both states and a second, smaller one for the split
+  of sign 1 against sign 0, each sized from the same block runs. The model then spans 2.46 to
+  2.89 degrees over 400 draws.
