@@ -23,12 +23,15 @@ noise or drift on the control lines. A 10 ohm rppd between each hybrid port and 
 
 ## Results
 
-Every figure below comes from the whole sign-off (`make test`) as .ci/run ran it on a clean
-clone of commit a5e48c6 with two cores, which took 12 minutes: the channel with the extracted
+Every figure below comes from `signoff run signoff/channel.toml` and `signoff run
+signoff/rload.toml` on commit f16a071, run with six cores: the channel with the extracted
 rload (its signing netlist from `make layout`) and the other blocks as schematics, on the
-committed table. The rows at each corner are nominal runs; the RMS phase error also ran on 20
-mismatch samples a corner, and S21 on 20 mismatch samples at ss_hot (row s21_mismatch, 9.81
-to 10.55 dB against 6 dB). An empty cell marks a row that the sign-off runs at tt only.
+committed table. The channel rows give the same figures as the whole sign-off that .ci/run ran
+on a clean clone of commit a5e48c6, whose circuits are the same. The rows at each corner are
+nominal runs; the RMS phase error also ran on 20 mismatch samples a corner, and S21 on 20
+mismatch samples at ss_hot (row s21_mismatch, 9.81 to 10.55 dB against 6 dB). An empty cell
+marks a row that the sign-off runs at tt only. doc/datasheet.md gives the same figures with
+the model's and the array prediction's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -45,7 +48,7 @@ to 10.55 dB against 6 dB). An empty cell marks a row that the sign-off runs at t
 | lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
 | RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.02 deg | 11.0 deg | 9.39 deg | 8.28 deg |
 | input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.0 dBm | | | |
-| model against transistors | at most 1.5 deg | not built | | | |
+| model against transistors, RMS phase error | at most 1.5 deg | 0.02 deg | 0.08 deg | 0.07 deg | 0.09 deg |
 
 The project's own rows give these figures on the same runs. The RTPS range of the extracted
 load between 50 ohm ports is 170.8, 160.6, 163.8 and 179.5 degrees at tt, ss_hot, ss_cold and
@@ -56,10 +59,27 @@ against 1.32 V, and the ringing ratio after an input kick at ff_cold is 2.9e-8. 
 V_CE of a lower HBT is 0.480 V (sign transconductor, ss_cold) against 0.45 V, the reference
 npn keeps 0.585 V at ss_hot, the iref pin stays at or below 0.92 V, and the tank wiring
 estimate is 0.134 ohm an arm against 0.2 ohm. The hybrid's split at 60 GHz is 0.39 degrees
-from the analytic coupled line, and its coupled port 0.0006 dB.
+from the analytic coupled line, and its coupled port 0.0006 dB. The bank_weights row holds
+each bit's capacitance step in the drawn bank within 0.05 of its binary weight, and reads
+0.0008 to 0.0010 at the four corners.
+
+The model (gadwall/model.py) cascades the hybrid's coupled lines, the two loads built from the
+extracted bank's runs bit by bit, and the measured two-ports of the lna, the sign stage at
+each sign and the buffer, with Friis for the noise. Its parameters come from the block runs
+of benches/model.py at the same corner, never from the channel's results. It gives the RMS
+phase error of the 32 states within 0.09 degrees of the transistors, each state within 0.22
+degrees, and the worst noise figure within 0.14 dB. `make array` sizes its mismatch from 20
+samples of the block runs and predicts a four-element array from it: at tt the beam points
+within 4.2 degrees at 60 GHz and 8.5 degrees at 57 GHz over -60 to 60 degrees of steering, and
+loses at most 0.28 dB and 0.56 dB of array gain against ideal elements (doc/array, made on
+commit f16a071).
 
 signoff run signoff/rload.toml gives SIGNOFF OPEN: DRC, LVS, the extraction and the wiring
-row pass, and the rtps_range row stands in signoff/pending. The table comes from the codes
+row pass, and the rtps_range row stands in signoff/pending. The planted faults of
+tests/faults are caught: the quad bases tied in signdrv (s21 at -25.1 dB at ss_hot), bit 4 of
+rload on bit 3's driver, drawn and in the schematic alike so that LVS still matches
+(function_tt at 107.6 degrees, and bank_weights at 2.0), and an unconnected unit varactor in
+the layout (LVS of signoff/rload.toml). The table comes from the codes
 bench at tt with the extracted rload (`make table`): RMS phase error 2.50 degrees and RMS gain
 error 0.99 dB at tt.
 
@@ -119,9 +139,13 @@ Both make the Python environment in .venv from requirements.txt first. Other tar
 | `make loads` | prints the load loss of every code at tt for the schematic and the extracted rload |
 | `make crossings` | runs the block benches at the crossings of sweeps/crossings.toml and writes doc/crossings.rst |
 | `make picture` | redraws doc/rload_layout.png |
+| `make array` | runs the model bench at tt with 20 mismatch samples and writes the mismatch spread and the array prediction into doc/array |
+| `make plots` | runs `make channel` and draws the datasheet's curves into doc/plots |
+| `make touchstone` | writes a Touchstone file of each of the 64 codes at tt into build/touchstone |
 
-The code table, doc/crossings.rst and the layout picture are generated files, committed with
-their generators (gadwall/table.py, gadwall/crossings.py, layout/picture.py).
+The code table, doc/crossings.rst, doc/array, doc/plots and the layout picture are generated
+files, committed with their generators (gadwall/table.py, gadwall/crossings.py,
+gadwall/elements.py with gadwall/array.py, gadwall/plots.py, layout/picture.py).
 
 ## Tools
 
@@ -154,11 +178,11 @@ both signs in one sample), and every other run solved every code directly. That 
 |---|---|
 | circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel) |
 | models/ | lumped models outside the drawn core: the coupled-line hybrid and the inductors (Q of 15 at 60 GHz) |
-| benches/ | ngspice testbenches, one a bench of signoff/channel.toml, the P1dB command bench, and warm.py, which runs the states, codes, band, noise and stability decks with each sign started from its own solution |
+| benches/ | ngspice testbenches, one a bench of signoff/channel.toml, the P1dB command bench, warm.py, which runs the states, codes, band, noise and stability decks with each sign started from its own solution, and the model bench (model.py) with its block decks (model_bank.sp, model_stages.sp, model_sign.sp) |
 | layout/ | the rload layout script, the netlist it signs off with, the wiring row's bench and the picture |
-| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts |
+| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts; the channel model (model.py), its mismatch draws (elements.py), the array prediction (array.py), the plots and the Touchstone writer |
 | tables/ | the code table (generated) |
 | signoff/ | the two sign-off configurations, the locked limits and corners, and the pending list |
 | sweeps/ | the configuration of the crossing runs, which the sign-off does not run |
 | tests/ | unit tests of gadwall with their cases in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the design failures, the crossings and the layout picture |
+| doc/ | the datasheet, the design review, the design failures, the crossings, the array prediction, the curves and the layout picture |
