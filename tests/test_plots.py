@@ -7,26 +7,14 @@ from gadwall import MeasurementError, plots, post
 from gadwall.codes import CODES
 from gadwall.figures import wrap
 
+from test_post import write_through
+
 SOURCE = "the codes, band and states benches at tt, schematic channel with the extracted rload"
 BAND = np.array([57e9, 60e9, 64e9])
 # the test table: sign 0 for even states, sign 1 for odd ones, 11.25 deg apart
 STATE_CODES = [(state % 2) * 32 + state // 2 for state in range(32)]
 TARGETS = 11.25 * np.arange(32)
 PHASE_ERRORS = np.where(np.arange(32) % 4 == 0, 1.5, -0.5)
-
-
-def write_through(path, gain_db, phase_deg, frequencies):
-    """A purely differential two-port in wrdata layout."""
-    sdd21 = 10 ** (np.asarray(gain_db) / 20) * np.exp(1j * np.radians(phase_deg))
-    with open(path, "w") as handle:
-        for k, frequency in enumerate(frequencies):
-            s = np.zeros((4, 4), dtype=complex)
-            s[2, 0] = s[3, 1] = sdd21[k] / 2
-            s[2, 1] = s[3, 0] = -sdd21[k] / 2
-            s[0, 0] = s[1, 1] = 0.05
-            s[0, 1] = s[1, 0] = -0.05
-            handle.write(" ".join(f"{frequency:.10e} {v.real:.10e} {v.imag:.10e}"
-                                  for v in s.flatten()) + "\n")
 
 
 @pytest.fixture
