@@ -1,7 +1,7 @@
 """Build the channel model from its block runs and hold it against the channel on transistors.
 
-signoff runs this as a command bench, once for each corner. The block runs (benches/bank.sp
-and benches/stages.sp) and the channel's 32 table states (benches/states.sp and
+signoff runs this as a command bench, once for each corner. The block runs
+(benches/model_bank.sp, benches/model_stages.sp and benches/model_sign.sp) and the channel's 32 table states (benches/states.sp and
 benches/noise.sp, started as benches/warm.py starts them) all take $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so they see the same corner and the same drawn rload. The model's
 parameters come from the block runs alone; the channel runs only give the figures it is held
@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import warm  # noqa: E402
 from gadwall import MeasurementError, model, post  # noqa: E402
 from gadwall.codes import BITS, read_table  # noqa: E402
-from gadwall.figures import state_errors  # noqa: E402
+from gadwall.figures import phase_deg, state_errors  # noqa: E402
 
 BLOCKS = ("model_bank", "model_stages", "model_sign")
 
@@ -52,13 +52,10 @@ def main():
 
     # state by state against the transistors, mean removed from each
     index = model.centre_index(channel.frequency)
-    channel_phases = []
-    for code in codes:
-        network = post.load(folder, code)
-        channel_phases.append(np.degrees(np.angle(post.sdd21(network)[post.at_frequency(network, post.CENTRE)])))
-    gap = state_errors(np.degrees(np.angle(responses)), targets) - state_errors(channel_phases, targets)
+    channel_phases = phase_deg(post.centre_responses(folder, codes))
+    gap = state_errors(phase_deg(responses), targets) - state_errors(channel_phases, targets)
     for state, (code, difference) in enumerate(zip(codes, gap)):
-        print(f"# state {state:2d} code {code:2d} model {np.degrees(np.angle(responses[state])):+8.2f} deg, "
+        print(f"# state {state:2d} code {code:2d} model {phase_deg(responses[state]):+8.2f} deg, "
               f"model minus channel {difference:+6.2f} deg")
 
     steps, weight_errors = model.capacitance_table(channel.loads[0])

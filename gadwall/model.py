@@ -13,14 +13,14 @@ import numpy as np
 import skrf
 
 from . import MeasurementError
-from .codes import BITS, CODES, split
+from .codes import BITS, split
 from .figures import BOLTZMANN, T0, gain_db, phase_deg, rms_gain_error, rms_phase_error
+from .post import CENTRE, input_noise
 from .spdata import mixed_mode, read_vectors, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 Z_HALF = 50.0
 Z_DIFF = 100.0
-CENTRE = 60e9
 NEPER_DB = 8.685889638
 
 HYBRID = ROOT / "models" / "hybrid.spice"
@@ -28,7 +28,7 @@ INDUCTOR = ROOT / "models" / "inductor.spice"
 RTPS = ROOT / "circuit" / "rtps.spice"
 RLOAD = ROOT / "circuit" / "rload.spice"
 
-# bank runs of benches/bank.sp: no bit, each bit alone, every bit
+# bank runs of benches/model_bank.sp: no bit, each bit alone, every bit
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 STAGES = ("lna", "sign0", "sign1", "buffer")
 
@@ -323,16 +323,11 @@ def differential(path):
 
 
 def noise_factor(path, resistance=Z_DIFF):
-    """Noise factor at 60 GHz from the input-referred noise that .noise wrote, in V/sqrt(Hz)."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{path}: {error}") from None
-    if data.shape != (1, 2) or not np.all(np.isfinite(data)) or data[0, 1] < 0:
+    """Noise factor at 60 GHz from the input-referred noise that .noise wrote."""
+    amplitude = input_noise(path)
+    if not np.isfinite(amplitude) or amplitude < 0:
         raise MeasurementError(f"{path}: expected one point of frequency and input noise")
-    if abs(data[0, 0] - CENTRE) > 1e6:
-        raise MeasurementError(f"{path}: noise taken at {data[0, 0]:g} Hz")
-    return 1 + data[0, 1] ** 2 / (4 * BOLTZMANN * T0 * resistance)
+    return 1 + amplitude ** 2 / (4 * BOLTZMANN * T0 * resistance)
 
 
 def admittance(path):

@@ -20,7 +20,7 @@ from PIL import Image
 from . import MeasurementError, post
 from .codes import BITS, CODES, read_table
 from .figures import gain_db, phase_deg, rms_gain_error, rms_phase_error, state_errors, wrap
-from .spdata import at_frequency, in_band
+from .spdata import in_band
 from .table import read_codes
 
 CORNER = "tt"
@@ -74,8 +74,7 @@ def state_figures(folder):
     """Phase and gain errors of the table states at 60 GHz, each with its mean removed,
     and their RMS values as the states bench gives them."""
     codes, targets = read_table(post.TABLE)
-    responses = np.array([post.sdd21(n)[at_frequency(n, post.CENTRE)]
-                          for n in (post.load(folder, code) for code in codes)])
+    responses = post.centre_responses(folder, codes)
     phases, gains = phase_deg(responses), gain_db(responses)
     return (state_errors(phases, targets), gains - gains.mean(),
             rms_phase_error(phases, targets), rms_gain_error(gains))

@@ -30,10 +30,14 @@ def load(folder, code):
     return mixed_mode(read_wrdata(folder / f"sp_{code}.txt"))
 
 
+def centre_responses(folder, codes):
+    """Sdd21 at 60 GHz of each code's sp file."""
+    return np.array([sdd21(n)[at_frequency(n, CENTRE)] for n in (load(folder, code) for code in codes)])
+
+
 def states(folder):
     codes, targets = read_table(TABLE)
-    responses = np.array([sdd21(n)[at_frequency(n, CENTRE)]
-                          for n in (load(folder, code) for code in codes)])
+    responses = centre_responses(folder, codes)
     gains = gain_db(responses)
     errors = state_errors(phase_deg(responses), targets)
     for state, (code, gain, error) in enumerate(zip(codes, gains, errors)):
@@ -133,21 +137,23 @@ def rtps(folder):
     return figures
 
 
+def input_noise(path):
+    """Input-referred noise at 60 GHz from a one-point .noise file, in V/sqrt(Hz) as ngspice
+    writes it."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) != 1:
+        raise MeasurementError(f"{path}: expected one point of frequency and input noise")
+    if abs(data[0, 0] - CENTRE) > 1e6:
+        raise MeasurementError(f"{path}: noise taken at {data[0, 0]:g} Hz")
+    return data[0, 1]
+
+
 def noise(folder):
     codes, _ = read_table(TABLE)
-    figures = []
-    for code in codes:
-        path = folder / f"noise_{code}.txt"
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise MeasurementError(f"{path}: {error}") from None
-        if data.shape[1] != 2 or len(data) != 1:
-            raise MeasurementError(f"{path}: expected one point of frequency and input noise")
-        if abs(data[0, 0] - CENTRE) > 1e6:
-            raise MeasurementError(f"{path}: noise taken at {data[0, 0]:g} Hz")
-        # ngspice writes inoise_spectrum in V/sqrt(Hz)
-        figures.append(float(noise_figure_db(data[0, 1] ** 2)))
+    figures = [float(noise_figure_db(input_noise(folder / f"noise_{code}.txt") ** 2)) for code in codes]
     return {"nf_max_db": max(figures), "nf_min_db": min(figures)}
 
 
