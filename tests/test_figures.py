@@ -98,6 +98,16 @@ def test_rms_removes_the_mean():
     assert rms_gain_error([20.0, 18.0, 20.0, 18.0]) == pytest.approx(1.0)
 
 
+def test_rms_phase_error_with_a_common_offset_across_the_wrap():
+    targets = 11.25 * np.arange(32)
+    alternating = np.where(np.arange(32) % 2 == 0, 1.0, -1.0)
+    for offset in (179.5, -179.5, 180.0, 90.0):
+        phases = wrap(targets + offset + alternating)
+        assert rms_phase_error(phases, targets) == pytest.approx(1.0)
+    doubled = wrap(targets + 179.5 + 2 * alternating)
+    assert rms_phase_error(doubled, targets) == pytest.approx(2.0)
+
+
 def test_table_needs_enough_phases():
     with pytest.raises(MeasurementError):
         make_table(np.arange(10.0))
