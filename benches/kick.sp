@@ -1,14 +1,7 @@
 gadwall-phaser kick at the input, real terminations
 .include benches/fixture.spice
+.include benches/kick_source.spice
 
-* a 2 ps kick of 20 mV into the p input through the antenna's 50 ohm
-vkick kick 0 dc 0 pulse(0 20m 10p 1p 1p 2p 1)
-rin_p kick rfin_p 50
-rin_n rfin_n 0 50
-rout_p rfout_p 0 50
-rout_n rfout_n 0 50
-
-.options method=gear
 .control
 optran 1 1 1 0 1u 0
 
@@ -29,16 +22,21 @@ echo "i_buffer_n_ma = $&stage"
 let port_dc = 1e6 * vecmax(abs(v(rfin_p)) + abs(v(rfin_n)) + abs(v(rfout_p)) + abs(v(rfout_n))) / 50
 echo "port_dc_ua = $&port_dc"
 
-tran 0.2p 1.5n
-let out = abs(v(rfout_p) - v(rfout_n))
-let common = abs(v(rfout_p) + v(rfout_n)) / 2
-meas tran early max out from=0 to=200p
-meas tran late max out from=1n to=1.5n
-meas tran early_common max common from=0 to=200p
-meas tran late_common max common from=1n to=1.5n
-let ratio = max(late / early, late_common / early)
-echo "ring_ratio = $&ratio"
+* kick at code 0, sign 0
+.include benches/kick_ring.spice
+set ring_code0 = $&ring
+echo "ring_ratio_code0 = $&ring"
 let peak = 1e3 * early
-echo "kick_peak_mv = $&peak"
+echo "kick_peak_code0_mv = $&peak"
+
+* kick at code 63, sign 1, from its own operating point
+alter @vcode[pwl] = [ 0 63 1 63 ]
+.include benches/kick_ring.spice
+echo "ring_ratio_code63 = $&ring"
+let peak = 1e3 * early
+echo "kick_peak_code63_mv = $&peak"
+
+let worst = max($ring_code0, ring)
+echo "ring_ratio = $&worst"
 .endc
 .end

@@ -1,0 +1,165 @@
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "kick.sp"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+SOURCE = "benches/kick_source.spice"
+RING = "benches/kick_ring.spice"
+CONFIG = ROOT / "signoff" / "channel.toml"
+
+RESONANCE = 300e9
+LIGHT = 20e-9
+DAMPED = 0.5e-9
+SWITCHED = 1e3
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
+
+
+def number(text):
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def kick_limit():
+    config = tomllib.loads(CONFIG.read_text())
+    (row,) = [spec for spec in config["spec"] if spec["name"] == "kick"]
+    return row["max"]
+
+
+def split_bench():
+    """Netlist lines of the bench without the channel's fixture, and its control lines from the
+    first kick to the end of the section."""
+    netlist, _, control = BENCH.read_text().partition(".control\n")
+    netlist = [line for line in netlist.splitlines()[1:] if line.strip() != ".include benches/fixture.spice"]
+    control = control.splitlines()
+    return netlist, control[control.index(f".include {RING}"):control.index(".endc")]
+
+
+def resonator(inductance, damping=""):
+    """A series LC at 300 GHz from rfin_p to rfout_p, with the fixture's code source.
+
+    damping is "" for none, or "high" or "low" for 1k in series that a switch shorts while the
+    code is high or low.
+    """
+    capacitance = 1.0 / ((2 * np.pi * RESONANCE) ** 2 * inductance)
+    (code_source,) = [line for line in FIXTURE.read_text().splitlines() if line.startswith("vcode ")]
+    lines = [code_source, f"lres rfin_p mid {inductance:.6e}"]
+    if not damping:
+        return lines + [f"cres mid rfout_p {capacitance:.6e}"]
+    lines.append(f"cres tail rfout_p {capacitance:.6e}")
+    control = "code 0" if damping == "high" else "0 code"
+    threshold = 31.5 if damping == "high" else -31.5
+    return lines + [f"rdamp mid tail {SWITCHED:g}", f"sdamp mid tail {control} shorting",
+                    f".model shorting sw vt={threshold} vh=0 ron=1m roff=1e12"]
+
+
+def run_kick(tmp_path, circuit):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    netlist, control = split_bench()
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    deck = "\n".join(["kick set-up on a known resonator", *circuit, *netlist, f".options {options}",
+                      ".control", *control,
+                      'echo "early_end = $&early_end"', 'echo "late_start = $&late_start"',
+                      "let stop = vecmax(time)", 'echo "stop = $&stop"', ".endc", ".end", ""])
+    path = tmp_path / "kick.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    assert not re.search(r"^\s*error|timestep too small", log, re.I | re.M), log
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    for name in ("ring_ratio", "ring_ratio_code0", "ring_ratio_code63", "kick_peak_code0_mv",
+                 "early_end", "late_start", "stop"):
+        assert name in figures, f"{name} missing from\n{log}"
+    return figures
+
+
+def kick_pulse():
+    """(times, slopes) of the corners of the bench's trapezoidal kick."""
+    (line,) = [line for line in (ROOT / SOURCE).read_text().splitlines() if line.startswith("vkick ")]
+    low, high, delay, rise, fall, width = map(number, re.search(r"pulse\(([^)]*)\)", line).group(1).split()[:6])
+    step = high - low
+    return (np.array([delay, delay + rise, delay + rise + width, delay + rise + width + fall]),
+            np.array([step / rise, -step / rise, -step / fall, step / fall]))
+
+
+def expected(figures, inductance, series=0.0):
+    """Early peak and ring ratio of the series LC between the 50 ohm source and load, exactly.
+
+    The current is the sum of the responses to the four ramps of the kick.
+    """
+    capacitance = 1.0 / ((2 * np.pi * RESONANCE) ** 2 * inductance)
+    alpha = (100.0 + series) / (2 * inductance)
+    omega = np.sqrt(1 / (inductance * capacitance) - alpha ** 2)
+    time = np.arange(0.0, figures["stop"], 0.01e-12)
+
+    def ramp(t):
+        t = np.clip(t, 0.0, None)
+        return ((omega - np.exp(-alpha * t) * (alpha * np.sin(omega * t) + omega * np.cos(omega * t)))
+                / (inductance * omega * (alpha ** 2 + omega ** 2)))
+
+    corners, slopes = kick_pulse()
+    out = np.abs(50.0 * sum(slope * ramp(time - corner) for corner, slope in zip(corners, slopes)))
+    early = out[time <= figures["early_end"]].max()
+    return early, out[time >= figures["late_start"]].max() / early
+
+
+def test_the_bench_takes_its_whole_kick_from_the_shared_files():
+    netlist, control = split_bench()
+    assert f".include {SOURCE}" in netlist
+    assert control.count(f".include {RING}") == 2
+    assert any(line.startswith("alter @vcode[pwl] = [ 0 63") for line in control)
+    own = [line for line in BENCH.read_text().lower().splitlines()
+           if re.match(r"\s*\.?(tran|options?|meas|vkick|rin_|rout_)\b", line)]
+    assert own == []
+    assert "method=trap" in (ROOT / SOURCE).read_text()
+    step = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", (ROOT / RING).read_text(), re.M)
+    assert step and number(step.group(3)) <= 0.05e-12
+
+
+def test_a_light_ring_fails_the_kick_row(tmp_path):
+    figures = run_kick(tmp_path, resonator(LIGHT))
+    early, ratio = expected(figures, LIGHT)
+    assert figures["kick_peak_code0_mv"] == pytest.approx(1e3 * early, rel=0.02)
+    assert figures["ring_ratio_code0"] == pytest.approx(ratio, rel=0.02)
+    assert figures["ring_ratio"] == pytest.approx(ratio, rel=0.02)
+    assert figures["ring_ratio"] > 10 * kick_limit()
+
+
+def test_a_damped_ring_meets_the_kick_row(tmp_path):
+    figures = run_kick(tmp_path, resonator(DAMPED))
+    early, ratio = expected(figures, DAMPED)
+    assert ratio < 1e-9
+    assert figures["kick_peak_code0_mv"] == pytest.approx(1e3 * early, rel=0.02)
+    assert figures["ring_ratio"] < 1e-6
+
+
+@pytest.mark.parametrize("damping", ["high", "low"])
+def test_the_worse_sign_is_taken_in_both_orders(tmp_path, damping):
+    figures = run_kick(tmp_path, resonator(LIGHT, damping))
+    _, light = expected(figures, LIGHT)
+    _, switched = expected(figures, LIGHT, SWITCHED)
+    assert switched < kick_limit() < light
+    light_code, damped_code = ("code0", "code63") if damping == "low" else ("code63", "code0")
+    assert figures[f"ring_ratio_{light_code}"] == pytest.approx(light, rel=0.02)
+    assert figures[f"ring_ratio_{damped_code}"] == pytest.approx(switched, rel=0.05)
+    assert figures["ring_ratio"] == pytest.approx(light, rel=0.02)
+
+
+def test_spice_numbers():
+    assert number("20m") == pytest.approx(0.02)
+    assert number("0.05p") == pytest.approx(5e-14)
+    assert number("1") == 1.0
+    with pytest.raises(ValueError):
+        number("2x")
