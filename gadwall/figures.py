@@ -161,6 +161,20 @@ def mu(s):
     return (1.0 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def lowest_in_window(frequency, values, low, high):
+    """Lowest value with low <= frequency <= high, and its frequency."""
+    frequency, values = np.asarray(frequency, dtype=float), np.asarray(values, dtype=float)
+    if frequency.shape != values.shape or frequency.ndim != 1:
+        raise MeasurementError("a window needs one value for every frequency")
+    if np.any(np.isnan(values)):
+        raise MeasurementError("a value is not a number")
+    inside = np.nonzero((frequency >= low) & (frequency <= high))[0]
+    if len(inside) == 0:
+        raise MeasurementError(f"no point from {low / 1e9:g} to {high / 1e9:g} GHz")
+    lowest = inside[np.argmin(values[inside])]
+    return float(values[lowest]), float(frequency[lowest])
+
+
 def noise_figure_db(input_noise_v2_per_hz, resistance=100.0):
     """Noise figure from input-referred noise density at a source of the given resistance, T0 = 290 K."""
     density = np.asarray(input_noise_v2_per_hz, dtype=float)

@@ -12,14 +12,16 @@ import numpy as np
 
 from . import MeasurementError
 from .codes import BITS, CODES, read_table
-from .figures import (flatness_db, gain_db, max_gap_deg, mu, noise_figure_db, phase_deg,
-                      rms_gain_error, rms_phase_error, state_errors)
+from .figures import (flatness_db, gain_db, lowest_in_window, max_gap_deg, mu, noise_figure_db,
+                      phase_deg, rms_gain_error, rms_phase_error, state_errors)
 from .logs import check_log
 from .spdata import at_frequency, in_band, mixed_mode, read_vectors, read_wrdata
 
 CENTRE = 60e9
 BAND = (57e9, 64e9)
 TABLE = Path("tables/code_table.csv")
+# below about 20 GHz the channel is an open behind its dc blocks and mu tends to 1
+ABOVE_DC_BLOCKS = (20e9, 450e9)
 
 
 def sdd21(network):
@@ -158,16 +160,20 @@ def noise(folder):
 
 
 def stability(folder):
-    lowest = {}
+    lowest, above = {}, {}
     for code in range(CODES):
         network = load(folder, code)
         if network.f[0] > 1.01e9 or network.f[-1] < 449e9:
             raise MeasurementError(f"{network.name}: the sweep must run from 1 to 450 GHz")
-        lowest[code] = min(float(mu(network.s[:, :2, :2]).min()),
-                           float(mu(network.s[:, 2:, 2:]).min()))
+        both_modes = np.minimum(mu(network.s[:, :2, :2]), mu(network.s[:, 2:, 2:]))
+        lowest[code] = float(both_modes.min())
+        above[code] = lowest_in_window(network.f, both_modes, *ABOVE_DC_BLOCKS)
     worst = min(lowest, key=lowest.get)
+    worst_above = min(above, key=lambda code: above[code][0])
+    value, frequency = above[worst_above]
     print(f"# lowest mu at code {worst}")
-    return {"mu_min": lowest[worst]}
+    print(f"# lowest mu from 20 to 450 GHz at code {worst_above}, {frequency / 1e9:g} GHz")
+    return {"mu_min": lowest[worst], "mu_min_above_20": value, "mu_min_above_20_ghz": frequency / 1e9}
 
 
 BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,

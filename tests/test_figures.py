@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from gadwall import MeasurementError
-from gadwall.figures import (BOLTZMANN, T0, compression_point, flatness_db, make_gain_table,
-                             make_table,
+from gadwall.figures import (BOLTZMANN, T0, compression_point, flatness_db, lowest_in_window,
+                             make_gain_table, make_table,
                              max_gap_deg, mu, tone_power_dbm,
                              noise_figure_db, rms_gain_error, rms_phase_error, wrap)
 
@@ -113,6 +113,24 @@ def test_mu_of_matched_attenuator():
 def test_mu_below_one_for_negative_resistance():
     s = np.array([[[1.2, 0.1], [2.0, 0.1]]])
     assert mu(s)[0] < 1.0
+
+
+def test_lowest_in_window_known_answer_in_both_orders():
+    frequency = np.array([1e9, 5e9, 21e9, 61e9, 449e9, 453e9])
+    values = np.array([1.0001, 0.5, 7.0, 1.19, 2.0, 0.9])
+    assert lowest_in_window(frequency, values, 20e9, 450e9) == pytest.approx((1.19, 61e9))
+    assert lowest_in_window(frequency, values[::-1], 20e9, 450e9) == pytest.approx((0.5, 449e9))
+    assert lowest_in_window(frequency, values, 0.0, 500e9) == pytest.approx((0.5, 5e9))
+
+
+def test_lowest_in_window_fails_without_points_or_numbers():
+    frequency = np.array([1e9, 5e9, 9e9])
+    with pytest.raises(MeasurementError):
+        lowest_in_window(frequency, [2.0, 3.0, 4.0], 20e9, 450e9)
+    with pytest.raises(MeasurementError):
+        lowest_in_window(frequency, [2.0, np.nan, 4.0], 1e9, 450e9)
+    with pytest.raises(MeasurementError):
+        lowest_in_window(frequency, [2.0, 3.0], 1e9, 450e9)
 
 
 def test_noise_figure_known_values():

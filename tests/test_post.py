@@ -14,6 +14,7 @@ STEP = 360.0 / 64
 def write_through(path, gain_db, phase_deg, frequencies, sdd12=0.0, sdd22=0.0):
     """A purely differential two-port in wrdata layout, with Sdd11 of 0.1."""
     sdd21 = 10 ** (np.asarray(gain_db) / 20) * np.exp(1j * np.radians(phase_deg))
+    sdd12 = np.broadcast_to(sdd12, len(frequencies))
     with open(path, "w") as handle:
         for k, frequency in enumerate(frequencies):
             s = np.zeros((4, 4), dtype=complex)
@@ -21,8 +22,8 @@ def write_through(path, gain_db, phase_deg, frequencies, sdd12=0.0, sdd22=0.0):
             s[2, 1] = s[3, 0] = -sdd21[k] / 2
             s[0, 0] = s[1, 1] = 0.05
             s[0, 1] = s[1, 0] = -0.05
-            s[0, 2] = s[1, 3] = sdd12 / 2
-            s[0, 3] = s[1, 2] = -sdd12 / 2
+            s[0, 2] = s[1, 3] = sdd12[k] / 2
+            s[0, 3] = s[1, 2] = -sdd12[k] / 2
             s[2, 2] = s[3, 3] = sdd22 / 2
             s[2, 3] = s[3, 2] = -sdd22 / 2
             handle.write(" ".join(f"{frequency:.10e} {v.real:.10e} {v.imag:.10e}"
@@ -117,6 +118,63 @@ def test_stability_picks_the_lowest_mu_in_both_orders(run):
             write_through(run / f"sp_{code}.txt", np.full(4, 20 * np.log10(4.0)), np.zeros(4),
                           frequencies, sdd12=0.05 if code == low else 0.0, sdd22=0.1)
         assert post.stability(run)["mu_min"] == pytest.approx(expected)
+
+
+def mu_of_through(sdd12):
+    """mu of the differential through with Sdd11 = Sdd22 = 0.1 and Sdd21 = 4, worked by hand."""
+    return 0.99 / (0.099 + 4.4 * sdd12)
+
+
+def fill_stability(folder, coupled):
+    """The 1 to 453 GHz sweep of the stability bench, Sdd12 = 0 but at the (code, GHz) points
+    of coupled."""
+    frequencies = np.arange(1e9, 454e9, 4e9)
+    for code in range(64):
+        sdd12 = np.zeros(len(frequencies))
+        for (where, ghz), value in coupled.items():
+            if where == code:
+                sdd12[np.argmin(np.abs(frequencies - ghz * 1e9))] = value
+        write_through(folder / f"sp_{code}.txt", np.full(len(frequencies), 20 * np.log10(4.0)),
+                      np.zeros(len(frequencies)), frequencies, sdd12=sdd12, sdd22=0.1)
+
+
+def test_known_mu_of_the_through():
+    assert mu_of_through(0.0) == pytest.approx(10.0)
+    assert mu_of_through(0.05) == pytest.approx(3.1034, abs=1e-4)
+
+
+@pytest.mark.parametrize("codes", [(3, 60), (60, 3)])
+def test_stability_above_the_dc_blocks_ignores_the_low_points(run, codes):
+    low, high = codes
+    # the lowest mu of all lies at 9 GHz, and the 453 GHz point lies beyond the window
+    fill_stability(run, {(low, 9): 0.05, (high, 61): 0.02, (low, 441): 0.01, (high, 453): 0.04})
+    figures = post.stability(run)
+    assert figures["mu_min"] == pytest.approx(mu_of_through(0.05))
+    assert figures["mu_min_above_20"] == pytest.approx(mu_of_through(0.02))
+    assert figures["mu_min_above_20_ghz"] == pytest.approx(61.0)
+
+
+def test_stability_reads_the_first_and_last_points_of_the_window(run):
+    fill_stability(run, {(7, 17): 0.05, (7, 21): 0.02, (40, 449): 0.03})
+    figures = post.stability(run)
+    assert figures["mu_min_above_20"] == pytest.approx(mu_of_through(0.03))
+    assert figures["mu_min_above_20_ghz"] == pytest.approx(449.0)
+    fill_stability(run, {(7, 17): 0.05, (7, 21): 0.03, (40, 449): 0.02})
+    figures = post.stability(run)
+    assert figures["mu_min_above_20"] == pytest.approx(mu_of_through(0.03))
+    assert figures["mu_min_above_20_ghz"] == pytest.approx(21.0)
+
+
+def test_stability_fails_on_a_missing_or_garbled_code(run):
+    fill_stability(run, {})
+    assert post.stability(run)["mu_min_above_20"] == pytest.approx(10.0)
+    shutil.copy(CASES / "garbled.txt", run / "sp_12.txt")
+    with pytest.raises(MeasurementError):
+        post.stability(run)
+    assert post.main(["stability", str(run)]) == 1
+    (run / "sp_12.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.stability(run)
 
 
 def test_noise_worst_state_in_both_orders(run, tmp_path):
