@@ -235,6 +235,32 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        tt, ss_hot and ss_cold but reads 3.91 dB at ff_cold, where the row stays in
        signoff/pending.
      - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
+   * - DR28
+     - minor
+     - The stability row reads 1.0001 at every corner, which is the 1 GHz point, where the
+       channel is an open behind its dc blocks and mu tends to 1. The figure says nothing of the
+       margin where the channel has gain.
+     - The stability bench also prints the lowest mu of both modes and every code at the 21 to
+       449 GHz points of its sweep, with its frequency, and a row of the project's own holds it
+       to 1. At ff_cold it reads 1.071 at 21 GHz, still on the skirt of the dc blocks, and the
+       lowest above 100 GHz is 1.165 at 449 GHz.
+     - The stability_above_20 row, and unit tests on a through of known mu with lower points at
+       9 and 453 GHz, outside the window, and with a garbled or missing code.
+   * - DR29
+     - serious
+     - The kick bench integrated with second-order gear at 0.2 ps, which damps a 300 GHz ring by
+       about 8e-9 over 1 ns, so its ratio of 2.9e-8 proved nothing, and only code 0 was kicked,
+       so the quad at sign 1 was never tried. A series resonator at 300 GHz with a decay time of
+       400 ps read 8.7e-10 under those settings, against 0.053 over the same windows with
+       trapezoidal integration.
+     - Trapezoidal integration at a step of 0.05 ps over 400 ps, with the early window from 0 to
+       200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each from its own
+       operating point, and the worse taken. A ring with a decay time above about 55 ps (a Q of
+       about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the ratio is 2.4e-6 at code 0
+       and 3.2e-5 at code 63.
+     - The kick row, and tests that run the bench's own kick source, transient and measurement on
+       300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
+       10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.
 
 Cases from the second review of the plan
 ----------------------------------------

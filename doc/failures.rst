@@ -263,3 +263,18 @@ Sign states drawn apart
   Fix: the sign stage takes one draw for both states and a second, smaller one for the split
   of sign 1 against sign 0, each sized from the same block runs. The model then spans 2.46 to
   2.89 degrees over 400 draws.
+
+Kick bench blind to a ring
+  Cause: the kick bench integrated with second-order gear at a 0.2 ps step, which damps a
+  300 GHz ring numerically by about 8e-9 over 1 ns. A series resonator at 300 GHz between the
+  bench's 50 ohm terminations, with a decay time of 400 ps, read 8.7e-10 under those settings,
+  against 0.053 over the same windows with trapezoidal integration at 0.05 ps, so the channel's
+  2.9e-8 proved nothing. Only code 0 was kicked, so the sign 1 quad was never tried.
+  Fix: trapezoidal integration at a step of 0.05 ps over 400 ps (early window 0 to 200 ps,
+  late window 300 to 400 ps), codes 0 and 63 each from its own operating point, and the worse
+  of the two. The kick source, the terminations, the method, the transient and the measurement
+  lie in two include files that the bench and the tests share, and the tests run them on
+  known resonators: the 400 ps one reads 0.303 against an exact 0.301, and one of 10 ps reads
+  2.2e-13. The channel at ff_cold reads 2.4e-6 at code 0 and 3.2e-5 at code 63, and the bench
+  takes 46 s on one core. Trapezoidal integration of the channel ran without a step failure
+  at ff_cold.
