@@ -1,8 +1,9 @@
 """Build the channel model from its block runs and hold it against the channel on transistors.
 
 signoff runs this as a command bench, once for each corner. The block runs
-(benches/model_bank.sp, benches/model_stages.sp and benches/model_sign.sp) and the channel's 32 table states (benches/states.sp and
-benches/noise.sp, started as benches/warm.py starts them) all take $SIGNOFF_HEADER and
+(benches/model_bank.sp and benches/model_stages.sp, whose stages hang from one bias) and the
+channel's 32 table states (benches/states.sp and benches/noise.sp, started as benches/warm.py
+starts them) all take $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so they see the same corner and the same drawn rload. The model's
 parameters come from the block runs alone; the channel runs only give the figures it is held
 against.
@@ -24,7 +25,7 @@ from gadwall import MeasurementError, model, post  # noqa: E402
 from gadwall.codes import BITS, read_table  # noqa: E402
 from gadwall.figures import phase_deg, state_errors  # noqa: E402
 
-BLOCKS = ("model_bank", "model_stages", "model_sign")
+BLOCKS = ("model_bank", "model_stages")
 
 
 def block_run(folder, name, includes):

@@ -1,43 +1,72 @@
-model block runs, lna and buffer, each with its own bias
+model block runs, lna, sign stage at each sign and buffer from one bias
+.param sign_level=0
 
 vdd vdd 0 dc {vdd}
+vdd_drv vdd_drv 0 dc {vdd_drv}
+vsign sign_source 0 dc {sign_level*vdd_drv}
+rsign sign_source sign 1k
+
+* one bias for every stage, as in the channel, so that a draw of the bias moves them together
+iref 0 iref dc 100u
+xbias iref vdd 0 vb_lna vb_sign vb_buf vcas itail_sign bias
 
 * lna with the wire to the sign stage
-iref_lna 0 iref_lna dc 100u
-xbias_lna iref_lna vdd 0 vb_lna vb_sign_lna vb_buf_lna vcas_lna itail_lna bias
-vtail_lna itail_lna 0 dc {vdd-0.5}
-xlna lna_in_p lna_in_n lna_out_p lna_out_n vb_lna vcas_lna vdd 0 lna
+xlna lna_in_p lna_in_n lna_out_p lna_out_n vb_lna vcas vdd 0 lna
 xwire_lna_p lna_out_p 0 cparasitic c=4f
 xwire_lna_n lna_out_n 0 cparasitic c=4f
-v1 lna_in_p 0 dc 0 ac 1 portnum 1 z0 50
-v2 lna_in_n 0 dc 0 ac 0 portnum 2 z0 50
-v3 lna_out_p 0 dc 0 ac 0 portnum 3 z0 50
-v4 lna_out_n 0 dc 0 ac 0 portnum 4 z0 50
+
+* sign stage with its driver and the wire to the rtps
+xdrv sign vdd vdd_drv 0 itail_sign qb_p qb_n signdrv
+xsign sign_in_p sign_in_n sign_out_p sign_out_n vb_sign qb_p qb_n vdd 0 sign
+xwire_sign_p sign_out_p 0 cparasitic c=4f
+xwire_sign_n sign_out_n 0 cparasitic c=4f
 
 * buffer with the wire from the rtps
-iref_buf 0 iref_buf dc 100u
-xbias_buf iref_buf vdd 0 vb_lna_buf vb_sign_buf vb_buf vcas_buf itail_buf bias
-vtail_buf itail_buf 0 dc {vdd-0.5}
-xbuffer buf_in_p buf_in_n buf_out_p buf_out_n vb_buf vcas_buf vdd 0 buffer
+xbuffer buf_in_p buf_in_n buf_out_p buf_out_n vb_buf vcas vdd 0 buffer
 xwire_buf_p buf_in_p 0 cparasitic c=4f
 xwire_buf_n buf_in_n 0 cparasitic c=4f
-v5 buf_in_p 0 dc 0 ac 0 portnum 5 z0 50
-v6 buf_in_n 0 dc 0 ac 0 portnum 6 z0 50
-v7 buf_out_p 0 dc 0 ac 0 portnum 7 z0 50
-v8 buf_out_n 0 dc 0 ac 0 portnum 8 z0 50
 
-* ngspice 45 stops in .sp with ten ports or more, so the sign stage has a deck of its own
+* one floating 100 ohm port across each pair, six in all
+* ngspice 45 never returns from .sp with ten ports or more, and single-ended ports would need twelve
+v1 lna_in_p lna_in_n dc 0 ac 1 portnum 1 z0 100
+v2 lna_out_p lna_out_n dc 0 ac 0 portnum 2 z0 100
+v3 sign_in_p sign_in_n dc 0 ac 0 portnum 3 z0 100
+v4 sign_out_p sign_out_n dc 0 ac 0 portnum 4 z0 100
+v5 buf_in_p buf_in_n dc 0 ac 0 portnum 5 z0 100
+v6 buf_out_p buf_out_n dc 0 ac 0 portnum 6 z0 100
+
+* dc paths for the pins behind coupling caps, which a floating port leaves open
+rfloat_lna_p lna_in_p 0 1g noisy=0
+rfloat_lna_n lna_in_n 0 1g noisy=0
+rfloat_sign_in_p sign_in_p 0 1g noisy=0
+rfloat_sign_in_n sign_in_n 0 1g noisy=0
+rfloat_sign_out_p sign_out_p 0 1g noisy=0
+rfloat_sign_out_n sign_out_n 0 1g noisy=0
+rfloat_buf_p buf_out_p 0 1g noisy=0
+rfloat_buf_n buf_out_n 0 1g noisy=0
+
 .control
 optran 1 1 1 0 1u 0
 op
 sp lin 8 57e9 64e9
-wrdata stage_lna.txt s_1_1 s_1_2 s_1_3 s_1_4 s_2_1 s_2_2 s_2_3 s_2_4 s_3_1 s_3_2 s_3_3 s_3_4 s_4_1 s_4_2 s_4_3 s_4_4
-wrdata stage_buffer.txt s_5_5 s_5_6 s_5_7 s_5_8 s_6_5 s_6_6 s_6_7 s_6_8 s_7_5 s_7_6 s_7_7 s_7_8 s_8_5 s_8_6 s_8_7 s_8_8
+wrdata stage_lna.txt s_1_1 s_1_2 s_2_1 s_2_2
+wrdata stage_sign0.txt s_3_3 s_3_4 s_4_3 s_4_4
+wrdata stage_buffer.txt s_5_5 s_5_6 s_6_5 s_6_6
 
 * noise at 60 ghz, the port resistances are noiseless and the input port is the source
 noise v(lna_out_p, lna_out_n) v1 lin 1 60e9 60e9
 wrdata noise_lna.txt inoise_spectrum
+noise v(sign_out_p, sign_out_n) v3 lin 1 60e9 60e9
+wrdata noise_sign0.txt inoise_spectrum
 noise v(buf_out_p, buf_out_n) v5 lin 1 60e9 60e9
 wrdata noise_buffer.txt inoise_spectrum
+
+alterparam sign_level=1
+reset
+op
+sp lin 8 57e9 64e9
+wrdata stage_sign1.txt s_3_3 s_3_4 s_4_3 s_4_4
+noise v(sign_out_p, sign_out_n) v3 lin 1 60e9 60e9
+wrdata noise_sign1.txt inoise_spectrum
 .endc
 .end

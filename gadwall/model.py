@@ -330,6 +330,13 @@ def noise_factor(path, resistance=Z_DIFF):
     return 1 + amplitude ** 2 / (4 * BOLTZMANN * T0 * resistance)
 
 
+def stage_two_port(path):
+    """Differential two-port (100 ohm) of a stage that a floating port pair measured, written
+    as s_1_1, s_1_2, s_2_1 and s_2_2."""
+    frequency, values = read_vectors(path, 4)
+    return frequency, values.reshape(len(frequency), 2, 2)
+
+
 def admittance(path):
     frequency, values = read_vectors(path, 1)
     return frequency, values[:, 0]
@@ -371,7 +378,7 @@ def channel_from_runs(folder, temperature_c):
     load, banks = load_from_runs(folder)
     stages = {}
     for name in STAGES:
-        frequency, s = differential(folder / f"stage_{name}.txt")
+        frequency, s = stage_two_port(folder / f"stage_{name}.txt")
         if not np.array_equal(frequency, load.frequency):
             raise MeasurementError(f"{folder}: stage_{name}.txt differs in frequency from the bank")
         stages[name] = Stage(s, noise_factor(folder / f"noise_{name}.txt"))

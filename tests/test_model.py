@@ -180,17 +180,21 @@ def test_garbled_or_missing_model_fails(tmp_path):
         model.load_saved(tmp_path / "absent.json")
 
 
+def wrdata_text(matrix):
+    rows = [" ".join(f"{frequency:.6e} {value.real:.9e} {value.imag:.9e}" for value in matrix.flatten())
+            for frequency in np.linspace(57e9, 64e9, 8)]
+    return "\n".join(rows) + "\n"
+
+
 def write_block_runs(folder):
-    """Block run files as the model bench's decks write them, from a through four-port."""
-    rows = []
-    for frequency in np.linspace(57e9, 64e9, 8):
-        s = np.zeros((4, 4), complex)
-        s[2, 0] = s[0, 2] = s[3, 1] = s[1, 3] = 0.5
-        rows.append(" ".join(f"{frequency:.6e} {value.real:.9e} {value.imag:.9e}" for value in s.flatten()))
-    text = "\n".join(rows) + "\n"
-    for name in [f"bank_{code}" for code in model.BANK_CODES] + [f"stage_{name}" for name in model.STAGES] \
-            + ["dc_block"]:
-        (folder / f"{name}.txt").write_text(text)
+    """Block run files as the model bench's decks write them: a through four-port for the bank
+    and the dc block, and a through two-port between floating ports for each stage."""
+    s = np.zeros((4, 4), complex)
+    s[2, 0] = s[0, 2] = s[3, 1] = s[1, 3] = 0.5
+    for name in [f"bank_{code}" for code in model.BANK_CODES] + ["dc_block"]:
+        (folder / f"{name}.txt").write_text(wrdata_text(s))
+    for name in model.STAGES:
+        (folder / f"stage_{name}.txt").write_text(wrdata_text(np.array([[0, 1], [1, 0]], complex)))
     for name in model.STAGES:
         (folder / f"noise_{name}.txt").write_text(" 6.000000e+10  1.000000e-09\n")
     unit = "\n".join(f"{frequency:.6e} 1e-4 1e-3" for frequency in np.linspace(57e9, 64e9, 8)) + "\n"
@@ -236,3 +240,19 @@ def test_netlist_values_are_read():
     assert (q, f0) == (15.0, 60e9) and 20e-12 < inductance < 100e-12
     assert model.drawn_units().tolist() == [2, 4, 8, 16, 32]
     assert Path(model.RLOAD).exists()
+
+
+def test_stage_two_port_keeps_the_wrdata_order(tmp_path):
+    (tmp_path / "stage.txt").write_text(wrdata_text(np.array([[0.1, 0.2], [0.3j, 0.4]])))
+    frequency, s = model.stage_two_port(tmp_path / "stage.txt")
+    assert len(frequency) == 8
+    assert s[:, 0, 1] == pytest.approx(np.full(8, 0.2))
+    assert s[:, 1, 0] == pytest.approx(np.full(8, 0.3j))
+
+
+def test_a_four_port_stage_file_fails(tmp_path):
+    write_block_runs(tmp_path)
+    (tmp_path / "stage_buffer.txt").write_text(wrdata_text(np.eye(4, dtype=complex)))
+    with pytest.raises(MeasurementError):
+        model.channel_from_runs(tmp_path, 27.0)
+
