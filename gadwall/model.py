@@ -238,51 +238,101 @@ def friis(factors, gains):
 # mismatch terms: each stage's gain and phase, and the split of the sign stage, which moves
 # sign 1 against sign 0 (the two signs share the transconductor and its bias)
 SPREAD_TERMS = ("lna", "sign", "split", "buffer")
+# order of the drawn vector: every term's gain in dB, then every term's phase in degrees
+DRAWN = tuple((term, "gain") for term in SPREAD_TERMS) + tuple((term, "phase") for term in SPREAD_TERMS)
 
 
 @dataclass
 class Spread:
-    """Mismatch of one channel, as standard deviations."""
+    """Mismatch of one channel, as standard deviations and the covariance of the stage terms.
+
+    Without a covariance every stage term is drawn alone.
+    """
     unit_on: float               # one unit's capacitance at c_max, F
     unit_off: float              # and at c_min
     gain_db: dict                # of each term of SPREAD_TERMS
     phase_deg: dict
+    covariance: np.ndarray = None    # of the DRAWN vector, dB and deg
+
+    def stage_covariance(self):
+        if self.covariance is None:
+            deviations = [self.gain_db[term] for term in SPREAD_TERMS] + \
+                [self.phase_deg[term] for term in SPREAD_TERMS]
+            return np.diag(np.square(deviations))
+        return checked_covariance(self.covariance)
+
+
+def checked_covariance(covariance):
+    covariance = np.asarray(covariance, dtype=float)
+    if covariance.shape != (len(DRAWN), len(DRAWN)) or not np.all(np.isfinite(covariance)):
+        raise MeasurementError(f"the stage covariance must be {len(DRAWN)} by {len(DRAWN)} and finite")
+    if not np.allclose(covariance, covariance.T, rtol=1e-9, atol=0.0):
+        raise MeasurementError("the stage covariance is not symmetric")
+    if np.linalg.eigvalsh(covariance).min() < -1e-9 * max(np.abs(covariance).max(), 1e-300):
+        raise MeasurementError("the stage covariance is not positive semi-definite")
+    return covariance
+
+
+def correlation(covariance):
+    """Correlation coefficients of a covariance; every term must have a spread."""
+    covariance = checked_covariance(covariance)
+    deviation = np.sqrt(np.diag(covariance))
+    if np.any(deviation <= 0):
+        raise MeasurementError("a stage term has no spread, so it has no correlation")
+    return covariance / np.outer(deviation, deviation)
 
 
 def draw(channel, spread, generator):
-    """A copy of the channel with one mismatch draw: every unit of each load, every stage."""
+    """A copy of the channel with one mismatch draw: every unit of each load, and the stage
+    terms as one multivariate normal."""
     draws = {}
     for half in ("thru", "cpl"):
         units = channel.loads[0].units
         draws[half] = {
             "spread_on": [generator.normal(0, spread.unit_on, count).sum() for count in units],
             "spread_off": [generator.normal(0, spread.unit_off, count).sum() for count in units]}
-    factor = {}
-    for term in SPREAD_TERMS:
-        gain = generator.normal(0, spread.gain_db[term])
-        phase = generator.normal(0, spread.phase_deg[term])
-        factor[term] = 10 ** (gain / 20) * np.exp(1j * np.radians(phase))
+    values = dict(zip(DRAWN, generator.multivariate_normal(
+        np.zeros(len(DRAWN)), spread.stage_covariance(), method="eigh")))
+    factor = {term: 10 ** (values[term, "gain"] / 20) * np.exp(1j * np.radians(values[term, "phase"]))
+              for term in SPREAD_TERMS}
     draws["stages"] = {"lna": factor["lna"], "sign0": factor["sign"],
                        "sign1": factor["sign"] * factor["split"], "buffer": factor["buffer"]}
     return replace(channel, draws=draws)
 
 
+def stage_terms(channels):
+    """The DRAWN vector of every channel, (channels, terms), each phase about its term's mean."""
+    index = centre_index(channels[0].frequency)
+    gains = {name: np.array([channel.stages[name].s[index, 1, 0] for channel in channels])
+             for name in STAGES}
+    terms = {"lna": gains["lna"], "sign": gains["sign0"], "split": gains["sign1"] / gains["sign0"],
+             "buffer": gains["buffer"]}
+    if not all(np.all(np.isfinite(values)) and np.all(values != 0) for values in terms.values()):
+        raise MeasurementError("a stage gain of a mismatch sample is zero or not finite")
+    columns = [gain_db(terms[term]) for term in SPREAD_TERMS] + \
+        [np.degrees(np.angle(terms[term] / terms[term].mean())) for term in SPREAD_TERMS]
+    return np.array(columns).T
+
+
 def spread_from_samples(channels):
-    """Spread sized from the block runs of mismatch samples, one channel model each."""
+    """Spread sized from the block runs of mismatch samples, one channel model each.
+
+    The block runs hang every stage from one bias, so the covariance of the samples' stage
+    terms carries what the bias moves in common.
+    """
     if len(channels) < 3:
         raise MeasurementError("a spread needs three mismatch samples or more")
     index = centre_index(channels[0].frequency)
     omega = 2 * np.pi * channels[0].frequency[index]
     on = [channel.unit[0][index].imag / omega for channel in channels]
     off = [channel.unit[1][index].imag / omega for channel in channels]
-    gains = {name: np.array([channel.stages[name].s[index, 1, 0] for channel in channels])
-             for name in STAGES}
-    terms = {"lna": gains["lna"], "sign": gains["sign0"], "split": gains["sign1"] / gains["sign0"],
-             "buffer": gains["buffer"]}
-    gain = {term: float(np.std(gain_db(values), ddof=1)) for term, values in terms.items()}
-    phase = {term: float(np.std(np.degrees(np.angle(values / values.mean())), ddof=1))
-             for term, values in terms.items()}
-    return Spread(float(np.std(on, ddof=1)), float(np.std(off, ddof=1)), gain, phase)
+    covariance = np.cov(stage_terms(channels), rowvar=False, ddof=1)
+    deviation = np.sqrt(np.diag(covariance))
+    count = len(SPREAD_TERMS)
+    gain = {term: float(deviation[k]) for k, term in enumerate(SPREAD_TERMS)}
+    phase = {term: float(deviation[count + k]) for k, term in enumerate(SPREAD_TERMS)}
+    return Spread(float(np.std(on, ddof=1)), float(np.std(off, ddof=1)), gain, phase,
+                  checked_covariance(covariance))
 
 
 def series_two_port(impedance, z0):

@@ -256,3 +256,103 @@ def test_a_four_port_stage_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         model.channel_from_runs(tmp_path, 27.0)
 
+
+def correlated_spread(gain_correlation, phase_correlation):
+    """Spread whose lna and buffer gains (0.5 dB) and phases (2 deg) have the given correlation."""
+    deviations = {"lna": (0.5, 2.0), "sign": (0.2, 1.0), "split": (0.1, 0.5), "buffer": (0.5, 2.0)}
+    gain = {term: deviations[term][0] for term in model.SPREAD_TERMS}
+    phase = {term: deviations[term][1] for term in model.SPREAD_TERMS}
+    spread = model.Spread(0.0, 0.0, gain, phase)
+    covariance = spread.stage_covariance()
+    index = {term: number for number, term in enumerate(model.DRAWN)}
+    for kind, value, scale in (("gain", gain_correlation, 0.25), ("phase", phase_correlation, 4.0)):
+        first, second = index["lna", kind], index["buffer", kind]
+        covariance[first, second] = covariance[second, first] = value * scale
+    return replace(spread, covariance=covariance)
+
+
+def drawn_terms(spread, count=4000):
+    channel = plain_channel(np.full(3, 1 / (1j * 40.0)))
+    generator = np.random.default_rng(11)
+    stages = [model.draw(channel, spread, generator).draws["stages"] for _ in range(count)]
+    factors = np.array([[stage["lna"], stage["buffer"]] for stage in stages])
+    return 20 * np.log10(np.abs(factors)), np.degrees(np.angle(factors))
+
+
+def test_draws_carry_a_common_term_and_independent_ones_do_not():
+    gains, phases = drawn_terms(correlated_spread(0.8, -0.6))
+    assert np.corrcoef(gains.T)[0, 1] == pytest.approx(0.8, abs=0.03)
+    assert np.corrcoef(phases.T)[0, 1] == pytest.approx(-0.6, abs=0.03)
+    assert np.std(gains, axis=0) == pytest.approx([0.5, 0.5], rel=0.05)
+    assert np.std(phases, axis=0) == pytest.approx([2.0, 2.0], rel=0.05)
+
+    gains, phases = drawn_terms(replace(correlated_spread(0.8, -0.6), covariance=None))
+    assert abs(np.corrcoef(gains.T)[0, 1]) < 0.05
+    assert abs(np.corrcoef(phases.T)[0, 1]) < 0.05
+
+
+def sample_channels(count=40):
+    """Channels whose lna and buffer share a common gain and phase term, the buffer's phase
+    with the opposite sign, and the terms that built them. The sign stage varies alone."""
+    generator = np.random.default_rng(5)
+    common_gain, common_phase = generator.normal(0, 0.3, count), generator.normal(0, 2.0, count)
+    terms = {"lna": (common_gain + generator.normal(0, 0.3, count),
+                     common_phase + generator.normal(0, 1.0, count)),
+             "buffer": (common_gain + generator.normal(0, 0.3, count),
+                        -common_phase + generator.normal(0, 1.0, count))}
+    terms["sign0"] = (generator.normal(0, 0.2, count), generator.normal(0, 1.0, count))
+    terms["sign1"] = (terms["sign0"][0] + generator.normal(0, 0.1, count),
+                      terms["sign0"][1] + 180.0 + generator.normal(0, 0.5, count))
+    channels = []
+    for sample in range(count):
+        stages = {name: through_stage() for name in model.STAGES}
+        for name, (gain, phase) in terms.items():
+            stages[name] = through_stage(gain[sample], phase[sample])
+        channels.append(plain_channel(np.full(3, 1 / (1j * 40.0)), stages))
+    return channels, terms
+
+
+def test_spread_from_samples_keeps_their_correlation():
+    channels, terms = sample_channels()
+    spread = model.spread_from_samples(channels)
+    coefficients = model.correlation(spread.covariance)
+    index = {term: number for number, term in enumerate(model.DRAWN)}
+    gains = np.corrcoef(terms["lna"][0], terms["buffer"][0])[0, 1]
+    phases = np.corrcoef(terms["lna"][1], terms["buffer"][1])[0, 1]
+    assert coefficients[index["lna", "gain"], index["buffer", "gain"]] == pytest.approx(gains, abs=1e-6)
+    assert coefficients[index["lna", "phase"], index["buffer", "phase"]] == pytest.approx(phases, abs=1e-6)
+    assert gains > 0.3 and phases < -0.5
+    assert spread.gain_db["lna"] == pytest.approx(np.std(terms["lna"][0], ddof=1), rel=1e-6)
+    assert spread.phase_deg["buffer"] == pytest.approx(np.std(terms["buffer"][1], ddof=1), rel=1e-6)
+
+
+def test_a_dead_stage_in_a_sample_fails():
+    channels, _ = sample_channels(5)
+    channels[2].stages["buffer"] = through_stage(-np.inf)
+    with pytest.raises(MeasurementError):
+        model.spread_from_samples(channels)
+
+
+@pytest.mark.parametrize("change", ["shape", "nan", "asymmetric", "negative"])
+def test_a_garbled_covariance_fails(change):
+    spread = correlated_spread(0.5, 0.5)
+    covariance = spread.covariance.copy()
+    if change == "shape":
+        covariance = covariance[:-1, :-1]
+    elif change == "nan":
+        covariance[0, 0] = np.nan
+    elif change == "asymmetric":
+        covariance[0, 1] += 0.1
+    else:
+        covariance[0, 0] = -0.1
+    channel = plain_channel(np.full(3, 1 / (1j * 40.0)))
+    with pytest.raises(MeasurementError):
+        model.draw(channel, replace(spread, covariance=covariance), np.random.default_rng(1))
+
+
+def test_correlation_of_a_term_without_spread_fails():
+    spread = correlated_spread(0.5, 0.5)
+    covariance = spread.covariance.copy()
+    covariance[0, :] = covariance[:, 0] = 0.0
+    with pytest.raises(MeasurementError):
+        model.correlation(covariance)
