@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import warm  # noqa: E402
 from gadwall import MeasurementError, model, post  # noqa: E402
 from gadwall.codes import BITS, read_table  # noqa: E402
-from gadwall.figures import phase_deg, state_errors  # noqa: E402
+from gadwall.figures import common_phase_deg, gain_db, phase_deg, state_errors  # noqa: E402
 
 BLOCKS = ("model_bank", "model_stages")
 
@@ -53,7 +53,8 @@ def main():
 
     # state by state against the transistors, mean removed from each
     index = model.centre_index(channel.frequency)
-    channel_phases = phase_deg(post.centre_responses(folder, codes))
+    channel_responses = post.centre_responses(folder, codes)
+    channel_phases = phase_deg(channel_responses)
     gap = state_errors(phase_deg(responses), targets) - state_errors(channel_phases, targets)
     for state, (code, difference) in enumerate(zip(codes, gap)):
         print(f"# state {state:2d} code {code:2d} model {phase_deg(responses[state]):+8.2f} deg, "
@@ -72,6 +73,10 @@ def main():
         "channel_rms_gain_db": measured["rms_gain_db"],
         "model_s21_min_db": predicted["s21_min_db"],
         "channel_s21_min_db": measured["s21_min_db"],
+        "model_offset_deg": common_phase_deg(phase_deg(responses), targets),
+        "channel_offset_deg": common_phase_deg(channel_phases, targets),
+        "model_mean_gain_db": float(gain_db(responses).mean()),
+        "channel_mean_gain_db": float(gain_db(channel_responses).mean()),
         "model_nf_max_db": predicted["nf_max_db"],
         "channel_nf_max_db": measured["nf_max_db"],
         "unit_cmax_ff": 1e15 * channel.unit[0][index].imag / omega,

@@ -139,6 +139,14 @@ def state_errors(phases, targets):
     return errors - errors.mean()
 
 
+def common_phase_deg(phases, targets):
+    """Circular mean of the states' phase errors, the phase that state_errors removes."""
+    errors = np.radians(np.asarray(phases, dtype=float) - np.asarray(targets, dtype=float))
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("common phase: a finite phase for every state is needed")
+    return float(np.degrees(np.angle(np.mean(np.exp(1j * errors)))))
+
+
 def rms_phase_error(phases, targets):
     return float(np.sqrt(np.mean(state_errors(phases, targets) ** 2)))
 
