@@ -235,6 +235,19 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        tt, ss_hot and ss_cold but reads 3.91 dB at ff_cold, where the row stays in
        signoff/pending.
      - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
+   * - DR30
+     - minor
+     - The model's block decks gave the lna, the sign stage and the buffer a bias instance each,
+       and ``make array`` drew the stage terms independently. In the channel one bias sets every
+       stage current, so a bias draw moves the three stages together, and the array's spread
+       and gain loss rested on a correlation that was never drawn.
+     - One block deck hangs the three stages from one bias and reads each stage through a
+       floating 100 ohm port pair, six ports in all. At tt its stage S21 agrees with the
+       four-port mixed-mode reading within 0.003 dB and 0.008 degrees, and the model row reads
+       0.024 degrees either way. The draws take the stage gains and phases as one multivariate
+       normal with their covariance over the mismatch samples.
+     - ``make array``, whose spread summary gives the drawn correlations and the model's
+       spread beside that of the 20 transistor samples, and the unit tests of the draws.
 
 Cases from the second review of the plan
 ----------------------------------------
