@@ -236,7 +236,7 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        signoff/pending.
      - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
    * - DR28
-     - minor
+     - serious
      - The stability row reads 1.0001 at every corner, which is the 1 GHz point, where the
        channel is an open behind its dc blocks and mu tends to 1. The figure says nothing of the
        margin where the channel has gain.
@@ -261,6 +261,19 @@ simulating it alone at the kit's corners. The findings and their fixes are below
      - The kick row, and tests that run the bench's own kick source, transient and measurement on
        300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
        10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.
+   * - DR30
+     - serious
+     - The model's block decks gave the lna, the sign stage and the buffer a bias instance each,
+       and ``make array`` drew the stage terms independently. In the channel one bias sets every
+       stage current, so a bias draw moves the three stages together, and the array's spread
+       and gain loss rested on a correlation that was never drawn.
+     - One block deck hangs the three stages from one bias and reads each stage through a
+       floating 100 ohm port pair, six ports in all. At tt its stage S21 agrees with the
+       four-port mixed-mode reading within 0.003 dB and 0.008 degrees, and the model row reads
+       0.024 degrees either way. The draws take the stage gains and phases as one multivariate
+       normal with their covariance over the mismatch samples.
+     - ``make array``, whose spread summary gives the drawn correlations and the model's
+       spread beside that of the 20 transistor samples, and the unit tests of the draws.
 
 Cases from the second review of the plan
 ----------------------------------------
