@@ -305,5 +305,5 @@ for net, side in (("p", +1), ("n", -1)):
     lines.append(f"tank_{net} = {total:.4f}")
 (OUT / "tank_wire.txt").write_text("\n".join(lines) + "\n")
 print("\n".join(lines))
-height = 2 * (S2 + RF_GAP + RF_PAD)
-print(f"rload: {XB - XD + 8.0:.1f} x {height:.1f} um, {units * 2} varactor fingers")
+cell = top.dbbox()
+print(f"rload: {cell.width():.1f} x {cell.height():.1f} um, {units * 2} varactor fingers")
