@@ -170,6 +170,14 @@ def stability(folder):
     return {"mu_min": lowest[worst]}
 
 
+def run_logs(folder):
+    """The deck's run.log, or the log of each sign where benches/warm.py swept the codes."""
+    signs = [folder / f"run_{sign}.log" for sign in (0, 1)]
+    if any(path.exists() for path in signs):
+        return signs
+    return [folder / "run.log"]
+
+
 BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,
            "stability": stability, "check": lambda folder: {}}
 
@@ -183,7 +191,8 @@ def main(argv):
         print(f"gadwall.post: no run folder {str(folder)!r}", file=sys.stderr)
         return 2
     try:
-        check_log(folder / "run.log")
+        for log in run_logs(folder):
+            check_log(log)
         figures = BENCHES[argv[0]](folder)
     except MeasurementError as error:
         print(f"gadwall.post: {error}", file=sys.stderr)

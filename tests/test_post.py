@@ -88,6 +88,45 @@ def test_transient_operating_point_fails(run, capsys):
     assert "transient" in capsys.readouterr().err
 
 
+@pytest.fixture
+def warm_run(run):
+    """A folder as benches/warm.py leaves it, with one log a sign and no run.log."""
+    (run / "run.log").unlink()
+    for sign in (0, 1):
+        shutil.copy(CASES / "sign_sweep_log.txt", run / f"run_{sign}.log")
+    return run
+
+
+def test_warm_folder_is_read_through_both_sign_logs(warm_run, capsys):
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 0
+    assert f"max_gap_deg = {STEP:.6g}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_warm_transient_operating_point_fails_in_either_sign(warm_run, capsys, sign):
+    shutil.copy(CASES / "sign_sweep_transient_log.txt", warm_run / f"run_{sign}.log")
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 1
+    error = capsys.readouterr().err
+    assert f"run_{sign}.log" in error and "transient" in error
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_warm_folder_missing_a_sign_log_fails(warm_run, capsys, sign):
+    (warm_run / f"run_{sign}.log").unlink()
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 1
+    assert f"run_{sign}.log" in capsys.readouterr().err
+
+
+def test_folder_without_any_log_fails(run, capsys):
+    (run / "run.log").unlink()
+    fill_codes(run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(run)]) == 1
+    assert "run.log" in capsys.readouterr().err
+
+
 def test_missing_code_fails(run):
     fill_codes(run, [57e9, 60e9, 64e9])
     (run / "sp_17.txt").unlink()
