@@ -27,6 +27,10 @@ signoff: $(VENV)/ready
 	$(SIGNOFF) run signoff/rload.toml
 	$(SIGNOFF) run $(CONFIG)
 
+# a corner of signoff/corners.toml, checked before a target runs or empties anything
+corner-%: $(VENV)/ready
+	@$(PYTHON) -m gadwall.corners "$*"
+
 # rload drawn in magic, magic's extraction and the netlist it signs off with
 # -D signing= makes signoff extract give magic's own netlist instead of the signing one
 layout: $(VENV)/ready
@@ -77,7 +81,7 @@ crossings: $(VENV)/ready layout
 # four-element array built from it; the summaries and plots in doc/array are committed
 ARRAY_CORNER ?= tt
 ARRAY_SOURCE = model at $(ARRAY_CORNER) from the block runs (extracted rload), make array
-array: $(VENV)/ready layout
+array: corner-$(ARRAY_CORNER) $(VENV)/ready layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(ARRAY_CORNER) --samples 20 -j $(JOBS) --out build/array/runs
 	$(PYTHON) -m gadwall.elements build/array/runs/spec/model $(ARRAY_CORNER) build/array "$(ARRAY_SOURCE)"
 	$(PYTHON) -m gadwall.array build/array/responses.npz build/array

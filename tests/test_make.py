@@ -1,0 +1,92 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gadwall import MeasurementError, corners
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# stands in for signoff: it records its arguments, and a sim leaves a one-row table, with the
+# states figure that make channel reads, as signoff sim leaves them
+STUB = """#!/bin/sh
+echo "$*" >> called.txt
+if [ "$1" = sim ]; then
+  out=build/signoff/channel.sim.$3/spec
+  mkdir -p $out/$3/tt
+  printf '| Row | Status |\\n|---|---|\\n| row of %s | met |\\n' "$3" > $out/table.md
+  if [ "$3" = states ]; then echo "rms_phase_deg = 4.9138" > $out/states/tt/command.log; fi
+fi
+exit ${STUB_EXIT:-0}
+"""
+
+
+@pytest.fixture
+def project(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "corners.toml", tmp_path / "signoff")
+    stub = tmp_path / "signoff_stub"
+    stub.write_text(STUB)
+    stub.chmod(0o755)
+    return tmp_path
+
+
+def make(folder, *arguments, stub_exit=0):
+    """The project's Makefile in folder, with the stub for signoff and without the layout."""
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), STUB_EXIT=str(stub_exit))
+    return subprocess.run(
+        ["make", "-f", str(ROOT / "Makefile"), "-o", ".venv/ready", "-o", "layout",
+         f"PYTHON={sys.executable}", f"SIGNOFF={folder / 'signoff_stub'}", *arguments],
+        cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
+
+
+def calls(folder):
+    path = folder / "called.txt"
+    return path.read_text().splitlines() if path.exists() else []
+
+
+def earlier_run(folder, path):
+    path = folder / path
+    path.parent.mkdir(parents=True)
+    path.write_text("earlier run\n")
+    return path
+
+
+@pytest.mark.parametrize("target, variable, kept", [
+    ("array", "ARRAY_CORNER", "build/array/runs/spec/model/tt/command.log"),
+])
+@pytest.mark.parametrize("corner", ["typ", "nokit", "tt,ss_hot"])
+def test_a_wrong_corner_fails_before_anything_runs(project, target, variable, kept, corner):
+    earlier = earlier_run(project, kept)
+    result = make(project, target, f"{variable}={corner}")
+    assert result.returncode != 0
+    assert f"'{corner}' is not a corner" in result.stderr
+    assert earlier.read_text() == "earlier run\n"
+    assert calls(project) == []
+
+
+@pytest.mark.parametrize("target, variable, expected", [
+    ("array", "ARRAY_CORNER", "--corner ss_hot --samples 20"),
+])
+def test_a_corner_of_the_file_reaches_signoff(project, target, variable, expected):
+    result = make(project, target, f"{variable}=ss_hot", stub_exit=1)
+    assert result.returncode != 0
+    assert len(calls(project)) == 1 and expected in calls(project)[0]
+
+
+def test_the_corner_names_are_those_of_the_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert corners.names() == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert corners.main(["ff_cold"]) == 0
+    assert corners.main(["ff"]) == 1
+    broken = tmp_path / "corners.toml"
+    broken.write_text('kit = "nokit"\n')
+    with pytest.raises(MeasurementError, match="no named"):
+        corners.names(broken)
+    broken.write_text("[[corner]\nname = tt\n")
+    with pytest.raises(MeasurementError):
+        corners.names(broken)
