@@ -94,11 +94,15 @@ plots: channel
 	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots" \
 	  doc/plots
 
-# Touchstone files of the 64 codes at tt, from the stability bench, left in build/touchstone
-touchstone: $(VENV)/ready layout
-	$(SIGNOFF) sim $(CONFIG) stability $(TYPICAL)
-	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.stability/spec/stability/tt build/touchstone \
-	  "the stability bench at tt, schematic channel with the extracted rload, make touchstone"
+# Touchstone files of the 64 codes at one corner from the touchstone bench, left in
+# build/touchstone/CORNER
+TOUCHSTONE_CORNER ?= tt
+touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
+	$(SIGNOFF) sim $(CONFIG) touchstone --corner $(TOUCHSTONE_CORNER) --samples 0
+	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.touchstone/spec/touchstone/$(TOUCHSTONE_CORNER) \
+	  build/touchstone/$(TOUCHSTONE_CORNER) \
+	  "the touchstone bench at $(TOUCHSTONE_CORNER), schematic channel with the extracted rload, make touchstone"
+
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

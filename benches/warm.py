@@ -1,6 +1,6 @@
 """Run one of the channel's code-sweep decks from a start at its own operating points.
 
-    python3 benches/warm.py BENCH        (BENCH: states, codes, band, noise or stability)
+    python3 benches/warm.py BENCH        (BENCH: states, codes, band, noise, stability or touchstone)
 
 signoff runs this as a command bench, once for each corner and sample. In $SIGNOFF_DIR it
 1. solves the channel at codes 0 and 63 from the simulator's own start (gmin stepping where
@@ -27,7 +27,7 @@ from gadwall import MeasurementError, post  # noqa: E402
 from gadwall.logs import check_log  # noqa: E402
 from gadwall.start import nodesets, read_operating_point  # noqa: E402
 
-BENCHES = ("states", "codes", "band", "noise", "stability")
+BENCHES = ("states", "codes", "band", "noise", "stability", "touchstone")
 # ngspice 45 runs .noise with the sparse solver only
 SPARSE = ("noise",)
 # the start of each sign: code 0 is sign 0 with every bit low, code 63 sign 1 with every bit high

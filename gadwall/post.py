@@ -20,6 +20,8 @@ from .spdata import at_frequency, in_band, mixed_mode, read_vectors, read_wrdata
 CENTRE = 60e9
 BAND = (57e9, 64e9)
 TABLE = Path("tables/code_table.csv")
+# the touchstone bench, 0.25 GHz steps with a 60 GHz point
+GRID = np.linspace(55e9, 66e9, 45)
 
 
 def sdd21(network):
@@ -170,6 +172,19 @@ def stability(folder):
     return {"mu_min": lowest[worst]}
 
 
+def on_grid(network):
+    if len(network.f) != len(GRID) or np.abs(network.f - GRID).max() > 1e3:
+        raise MeasurementError(f"{network.name}: expected {len(GRID)} points from 55 to 66 GHz "
+                               "in 0.25 GHz steps")
+    return network
+
+
+def touchstone(folder):
+    networks = [on_grid(load(folder, code)) for code in range(CODES)]
+    gains = gain_db(np.array([sdd21(n)[at_frequency(n, CENTRE)] for n in networks]))
+    return {"s21_min_db": float(gains.min()), "s21_max_db": float(gains.max())}
+
+
 def run_logs(folder):
     """The deck's run.log, or the log of each sign where benches/warm.py swept the codes."""
     signs = [folder / f"run_{sign}.log" for sign in (0, 1)]
@@ -179,7 +194,7 @@ def run_logs(folder):
 
 
 BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,
-           "stability": stability, "check": lambda folder: {}}
+           "stability": stability, "touchstone": touchstone, "check": lambda folder: {}}
 
 
 def main(argv):

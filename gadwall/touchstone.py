@@ -1,4 +1,5 @@
-"""Touchstone files of the 64 channel codes, from the S-parameters of the stability bench.
+"""Touchstone files of the 64 channel codes from 55 to 66 GHz, from the S-parameters of the
+touchstone bench.
 
 Run as `python3 -m gadwall.touchstone RUN_FOLDER OUT_FOLDER SOURCE` from the project root, where
 RUN_FOLDER holds the bench's sp_CODE.txt files and SOURCE names the run they came from.
@@ -6,8 +7,6 @@ RUN_FOLDER holds the bench's sp_CODE.txt files and SOURCE names the run they cam
 
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from . import MeasurementError, post
 from .codes import CODES, read_table, split
@@ -25,12 +24,7 @@ def read_codes(folder):
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasurementError(f"no run folder {folder}")
-    networks = [read_wrdata(folder / f"sp_{code}.txt") for code in range(CODES)]
-    if any(not np.array_equal(n.f, networks[0].f) for n in networks):
-        raise MeasurementError(f"{folder}: the codes were run at different frequencies")
-    if networks[0].f[0] > 1.01e9 or networks[0].f[-1] < 449e9:
-        raise MeasurementError(f"{folder}: the sweep must run from 1 to 450 GHz")
-    return networks
+    return [post.on_grid(read_wrdata(folder / f"sp_{code}.txt")) for code in range(CODES)]
 
 
 def comments(code, states, targets, source):

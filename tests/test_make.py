@@ -58,6 +58,8 @@ def earlier_run(folder, path):
 
 @pytest.mark.parametrize("target, variable, kept", [
     ("array", "ARRAY_CORNER", "build/array/runs/spec/model/tt/command.log"),
+    ("touchstone", "TOUCHSTONE_CORNER", "build/touchstone/tt/gadwall_code00.s4p"),
+    ("touchstone", "TOUCHSTONE_CORNER", "build/signoff/channel.sim.touchstone/spec/touchstone/tt/run_0.log"),
 ])
 @pytest.mark.parametrize("corner", ["typ", "nokit", "tt,ss_hot"])
 def test_a_wrong_corner_fails_before_anything_runs(project, target, variable, kept, corner):
@@ -71,11 +73,18 @@ def test_a_wrong_corner_fails_before_anything_runs(project, target, variable, ke
 
 @pytest.mark.parametrize("target, variable, expected", [
     ("array", "ARRAY_CORNER", "--corner ss_hot --samples 20"),
+    ("touchstone", "TOUCHSTONE_CORNER", "touchstone --corner ss_hot --samples 0"),
 ])
 def test_a_corner_of_the_file_reaches_signoff(project, target, variable, expected):
     result = make(project, target, f"{variable}=ss_hot", stub_exit=1)
     assert result.returncode != 0
     assert len(calls(project)) == 1 and expected in calls(project)[0]
+
+
+def test_touchstone_runs_at_typical_by_default(project):
+    result = make(project, "touchstone", stub_exit=1)
+    assert result.returncode != 0
+    assert calls(project) == ["sim signoff/channel.toml touchstone --corner tt --samples 0"]
 
 
 def test_the_corner_names_are_those_of_the_file(tmp_path, monkeypatch):

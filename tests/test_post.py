@@ -158,6 +158,23 @@ def test_stability_picks_the_lowest_mu_in_both_orders(run):
         assert post.stability(run)["mu_min"] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("low, high", [(9, 50), (50, 9)])
+def test_touchstone_gain_range_in_both_orders(run, low, high):
+    grid = np.arange(220, 265) * 0.25e9
+    gains = {low: 7.0, high: 13.0}
+    fill_codes(run, grid, gain=lambda code: np.full(len(grid), gains.get(code, 10.0)))
+    figures = post.touchstone(run)
+    assert figures["s21_min_db"] == pytest.approx(7.0)
+    assert figures["s21_max_db"] == pytest.approx(13.0)
+
+
+def test_touchstone_needs_its_grid(run):
+    grid = np.arange(110, 133) * 0.5e9
+    fill_codes(run, grid, gain=lambda code: np.full(len(grid), 10.0))
+    with pytest.raises(MeasurementError, match="0.25 GHz steps"):
+        post.touchstone(run)
+
+
 def test_noise_worst_state_in_both_orders(run, tmp_path):
     fill_codes(run, [57e9, 60e9, 64e9])
     post.codes(run)

@@ -10,8 +10,8 @@ from gadwall.codes import CODES, read_table
 
 CASES = Path(__file__).parent / "cases"
 TABLE = Path(__file__).parents[1] / "tables" / "code_table.csv"
-FREQUENCIES = np.array([1e9, 60e9, 450e9])
-SOURCE = "the stability bench at tt, schematic channel with the extracted rload"
+FREQUENCIES = np.arange(220, 265) * 0.25e9
+SOURCE = "the touchstone bench at tt, schematic channel with the extracted rload"
 
 
 def known_s(code):
@@ -24,9 +24,9 @@ def known_s(code):
     return s
 
 
-def write_wrdata(path, s):
+def write_wrdata(path, s, frequencies=FREQUENCIES):
     with open(path, "w") as handle:
-        for k, frequency in enumerate(FREQUENCIES):
+        for k, frequency in enumerate(frequencies):
             handle.write(" ".join(f"{frequency:.10e} {v.real:.10e} {v.imag:.10e}"
                                   for v in s[k].flatten()) + "\n")
 
@@ -56,6 +56,19 @@ def test_round_trip(run, tmp_path, code):
     assert f"code {code} (sign {code // 32}, rtps code {code % 32})" in comments
 
 
+def test_every_code_is_written_on_the_grid(run, tmp_path):
+    assert touchstone.main([str(run), str(tmp_path / "out"), SOURCE]) == 0
+    files = sorted((tmp_path / "out").glob("*.s4p"))
+    assert [path.name for path in files] == [f"gadwall_code{code:02d}.s4p" for code in range(CODES)]
+    for path in files[::9]:
+        network = skrf.Network(str(path))
+        assert network.nports == 4
+        assert len(network.f) == 45
+        assert network.f[0] == pytest.approx(55e9) and network.f[-1] == pytest.approx(66e9)
+        assert np.diff(network.f) == pytest.approx(np.full(44, 0.25e9))
+        assert np.min(np.abs(network.f - 60e9)) < 1.0
+
+
 def test_index_names_the_table_codes(run, tmp_path):
     assert touchstone.main([str(run), str(tmp_path / "out"), SOURCE]) == 0
     codes, _ = read_table(TABLE)
@@ -83,13 +96,28 @@ def test_garbled_code_fails(run, tmp_path, capsys):
     assert "sp_40.txt" in capsys.readouterr().err
 
 
-def test_band_sweep_fails(run, tmp_path, capsys):
-    for code in range(CODES):
-        path = run / f"sp_{code}.txt"
-        path.write_text(path.read_text().replace("1.0000000000e+09", "5.7000000000e+10")
-                        .replace("4.5000000000e+11", "6.4000000000e+10"))
+@pytest.mark.parametrize("frequencies", [
+    np.arange(1e9, 454e9, 4e9),
+    np.arange(110, 133) * 0.5e9,
+    FREQUENCIES[:-1],
+    FREQUENCIES + 0.1e9,
+], ids=["stability sweep", "0.5 GHz steps", "no 66 GHz point", "no 60 GHz point"])
+def test_wrong_grid_fails(run, tmp_path, capsys, frequencies):
+    s = np.tile(known_s(40)[:1], (len(frequencies), 1, 1))
+    write_wrdata(run / "sp_40.txt", s, frequencies)
     assert touchstone.main([str(run), str(tmp_path / "out"), SOURCE]) == 1
-    assert "1 to 450 GHz" in capsys.readouterr().err
+    error = capsys.readouterr().err
+    assert "sp_40.txt" in error and "55 to 66 GHz in 0.25 GHz steps" in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_truncated_code_fails(run, tmp_path, capsys):
+    path = run / "sp_63.txt"
+    text = path.read_text()
+    path.write_text(text[:len(text) - 300])
+    assert touchstone.main([str(run), str(tmp_path / "out"), SOURCE]) == 1
+    assert "sp_63.txt" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_missing_run_folder_fails(tmp_path):
