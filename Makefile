@@ -46,6 +46,7 @@ picture: layout
 
 MAIN = codes states band noise power
 RESULTS = $(foreach bench,$(MAIN),build/signoff/channel.sim.$(bench)/spec/table.md)
+STATES_RUN = build/signoff/channel.sim.states/spec/states/tt
 
 # the channel at typical over the 64 codes, with its results table
 # signoff sim exits 1 on a missed row too, so a bench that did not run is found as
@@ -55,6 +56,8 @@ channel: $(VENV)/ready layout
 	@echo
 	@head -n 2 $(firstword $(RESULTS))
 	@for table in $(RESULTS); do tail -n +3 $$table; done
+	@echo
+	@$(PYTHON) -m gadwall.nominal $(STATES_RUN)
 	@! grep -q "not measured" $(RESULTS)
 
 # code table from the channel at typical

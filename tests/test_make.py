@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gadwall import MeasurementError, corners
+from gadwall import MeasurementError, corners, nominal
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -85,6 +85,52 @@ def test_touchstone_runs_at_typical_by_default(project):
     result = make(project, "touchstone", stub_exit=1)
     assert result.returncode != 0
     assert calls(project) == ["sim signoff/channel.toml touchstone --corner tt --samples 0"]
+
+
+def test_channel_prints_the_nominal_rms_phase_error_after_the_table(project):
+    result = make(project, "channel")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    rows = [index for index, line in enumerate(lines) if line.startswith("| row of")]
+    assert [lines[index] for index in rows] == [
+        f"| row of {bench} | met |" for bench in ("codes", "states", "band", "noise", "power")]
+    assert lines[-1] == ("RMS phase error at 60 GHz of the 32 table states, nominal at tt with no "
+                         "mismatch (states bench): 4.91 deg")
+    assert max(rows) < len(lines) - 1
+
+
+def test_channel_fails_without_the_states_figure(project):
+    stub = project / "signoff_stub"
+    stub.write_text(STUB.replace("4.9138", "nan"))
+    result = make(project, "channel")
+    assert result.returncode != 0
+    assert "rms_phase_deg = nan is not a number" in result.stderr
+
+
+@pytest.mark.parametrize("log, problem", [
+    (None, "No such file"),
+    ("rms_gain_db = 0.99\n", "found 0"),
+    ("rms_phase_deg = 2.5\nrms_phase_deg = 2.7\n", "found 2"),
+    ("rms_phase_deg = 2.4x\n", "not a number"),
+])
+def test_nominal_figure_must_be_there_once(tmp_path, monkeypatch, log, problem):
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    if log is not None:
+        (folder / "command.log").write_text(log)
+    with pytest.raises(MeasurementError, match=problem):
+        nominal.rms_phase(folder)
+    assert nominal.main([str(folder)]) == 1
+
+
+def test_nominal_figure_comes_from_the_nominal_run_only(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    for name, value in (("ss_hot", "4.9138"), ("ss_hot_sample_3", "5.49")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"s21_min_db = 10.2\nrms_phase_deg = {value}\n")
+    assert nominal.rms_phase(tmp_path / "ss_hot") == pytest.approx(4.9138)
+    assert nominal.main([str(tmp_path / "ss_hot_sample_3")]) == 1
 
 
 def test_the_corner_names_are_those_of_the_file(tmp_path, monkeypatch):
