@@ -11,7 +11,22 @@ JOBS ?= 2
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff channel table cases layout picture crossings loads array plots touchstone
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone
+
+help:
+	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
+	@echo "make test        runs the unit tests, the layout and the whole sign-off at every corner"
+	@echo "make unit        runs the unit tests of the measurement package"
+	@echo "make signoff     runs the whole sign-off of signoff/rload.toml and signoff/channel.toml"
+	@echo "make layout      draws rload, extracts it and writes its signing netlist into build/layout"
+	@echo "make table       remakes the code table from the codes bench at tt"
+	@echo "make loads       prints the load loss of every code at tt, schematic and extracted rload"
+	@echo "make crossings   runs the block benches at the crossings and writes doc/crossings.rst"
+	@echo "make picture     redraws doc/rload_layout.png"
+	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
+	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
+	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
+	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
 test: unit layout signoff
 
@@ -105,7 +120,6 @@ touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
 	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.touchstone/spec/touchstone/$(TOUCHSTONE_CORNER) \
 	  build/touchstone/$(TOUCHSTONE_CORNER) \
 	  "the touchstone bench at $(TOUCHSTONE_CORNER), schematic channel with the extracted rload, make touchstone"
-
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

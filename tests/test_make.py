@@ -56,6 +56,16 @@ def earlier_run(folder, path):
     return path
 
 
+def test_plain_make_lists_every_target_and_runs_nothing(project):
+    result = make(project)
+    assert result.returncode == 0, result.stderr
+    phony = re.search(r"^\.PHONY:(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    listed = [line.split()[1] for line in result.stdout.splitlines()]
+    assert sorted(listed) == sorted(set(phony) - {"help"})
+    assert listed[:2] == ["channel", "test"]
+    assert calls(project) == []
+
+
 @pytest.mark.parametrize("target, variable, kept", [
     ("array", "ARRAY_CORNER", "build/array/runs/spec/model/tt/command.log"),
     ("touchstone", "TOUCHSTONE_CORNER", "build/touchstone/tt/gadwall_code00.s4p"),
