@@ -274,3 +274,38 @@ Cases from the second review of the plan
        0.5 mA an emitter with no beta helper.
      - The bias bench prints each mirror current, and every channel bench prints the stage
        currents at every corner.
+
+Review of the commands
+----------------------
+
+Every make target was run on a fresh clone, and its output was compared with the README and the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR31
+     - minor
+     - ``make touchstone`` took the stability bench's sweep (1 to 453 GHz in 4 GHz steps), so no
+       file had a 60 GHz point. ``make channel`` printed no RMS phase error at tt, because the
+       rms_phase row runs on mismatch samples only. ``python -m gadwall.post`` failed on the
+       folders of the warm benches, which hold run_0.log and run_1.log in place of run.log.
+       ``make array ARRAY_CORNER=typ`` emptied build/array before the corner was refused. Plain
+       ``make`` started the whole sign-off, and layout/rload.py printed 62.4 um for a cell whose
+       bounding box is 63.0 um wide.
+     - The touchstone bench runs the 64 codes from 55 to 66 GHz in 0.25 GHz steps through
+       benches/warm.py at ``TOUCHSTONE_CORNER`` (tt by default), and gadwall.touchstone refuses
+       any other grid. ``make touchstone`` and ``make array`` check the corner against
+       signoff/corners.toml before anything runs. ``make channel`` prints the nominal RMS phase
+       error of the states run under its table, gadwall.post checks the log of each sign, the
+       default target lists the targets, and rload.py prints the drawn cell's bounding box.
+     - Unit tests of the Touchstone grid, the sign logs, the corner check, the default target
+       and the nominal line, the Makefile's targets run against a stand-in for signoff.
+       ``make touchstone`` at tt wrote 64 files of 45 points in 20 s, and ``make channel``
+       printed 2.50 deg.
