@@ -11,7 +11,22 @@ JOBS ?= 2
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff channel table cases layout picture crossings loads array plots touchstone
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone
+
+help:
+	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
+	@echo "make test        runs the unit tests, the layout and the whole sign-off at every corner"
+	@echo "make unit        runs the unit tests of the measurement package"
+	@echo "make signoff     runs the whole sign-off of signoff/rload.toml and signoff/channel.toml"
+	@echo "make layout      draws rload, extracts it and writes its signing netlist into build/layout"
+	@echo "make table       remakes the code table from the codes bench at tt"
+	@echo "make loads       prints the load loss of every code at tt, schematic and extracted rload"
+	@echo "make crossings   runs the block benches at the crossings and writes doc/crossings.rst"
+	@echo "make picture     redraws doc/rload_layout.png"
+	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
+	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
+	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
+	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
 test: unit layout signoff
 
@@ -26,6 +41,10 @@ unit: $(VENV)/ready
 signoff: $(VENV)/ready
 	$(SIGNOFF) run signoff/rload.toml
 	$(SIGNOFF) run $(CONFIG)
+
+# a corner of signoff/corners.toml, checked before a target runs or empties anything
+corner-%: $(VENV)/ready
+	@$(PYTHON) -m gadwall.corners "$*"
 
 # rload drawn in magic, magic's extraction and the netlist it signs off with
 # -D signing= makes signoff extract give magic's own netlist instead of the signing one
@@ -42,6 +61,7 @@ picture: layout
 
 MAIN = codes states band noise power
 RESULTS = $(foreach bench,$(MAIN),build/signoff/channel.sim.$(bench)/spec/table.md)
+STATES_RUN = build/signoff/channel.sim.states/spec/states/tt
 
 # the channel at typical over the 64 codes, with its results table
 # signoff sim exits 1 on a missed row too, so a bench that did not run is found as
@@ -51,6 +71,8 @@ channel: $(VENV)/ready layout
 	@echo
 	@head -n 2 $(firstword $(RESULTS))
 	@for table in $(RESULTS); do tail -n +3 $$table; done
+	@echo
+	@$(PYTHON) -m gadwall.nominal $(STATES_RUN)
 	@! grep -q "not measured" $(RESULTS)
 
 # code table from the channel at typical
@@ -77,7 +99,7 @@ crossings: $(VENV)/ready layout
 # four-element array built from it; the summaries and plots in doc/array are committed
 ARRAY_CORNER ?= tt
 ARRAY_SOURCE = model at $(ARRAY_CORNER) from the block runs (extracted rload), make array
-array: $(VENV)/ready layout
+array: corner-$(ARRAY_CORNER) $(VENV)/ready layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(ARRAY_CORNER) --samples 20 -j $(JOBS) --out build/array/runs
 	$(PYTHON) -m gadwall.elements build/array/runs/spec/model $(ARRAY_CORNER) build/array "$(ARRAY_SOURCE)"
 	$(PYTHON) -m gadwall.array build/array/responses.npz build/array
@@ -90,11 +112,14 @@ plots: channel
 	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots" \
 	  doc/plots
 
-# Touchstone files of the 64 codes at tt, from the stability bench, left in build/touchstone
-touchstone: $(VENV)/ready layout
-	$(SIGNOFF) sim $(CONFIG) stability $(TYPICAL)
-	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.stability/spec/stability/tt build/touchstone \
-	  "the stability bench at tt, schematic channel with the extracted rload, make touchstone"
+# Touchstone files of the 64 codes at one corner from the touchstone bench, left in
+# build/touchstone/CORNER
+TOUCHSTONE_CORNER ?= tt
+touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
+	$(SIGNOFF) sim $(CONFIG) touchstone --corner $(TOUCHSTONE_CORNER) --samples 0
+	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.touchstone/spec/touchstone/$(TOUCHSTONE_CORNER) \
+	  build/touchstone/$(TOUCHSTONE_CORNER) \
+	  "the touchstone bench at $(TOUCHSTONE_CORNER), schematic channel with the extracted rload, make touchstone"
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

@@ -22,6 +22,8 @@ BAND = (57e9, 64e9)
 TABLE = Path("tables/code_table.csv")
 # below about 20 GHz the channel is an open behind its dc blocks and mu tends to 1
 ABOVE_DC_BLOCKS = (20e9, 450e9)
+# the touchstone bench, 0.25 GHz steps with a 60 GHz point
+GRID = np.linspace(55e9, 66e9, 45)
 
 
 def sdd21(network):
@@ -176,8 +178,29 @@ def stability(folder):
     return {"mu_min": lowest[worst], "mu_min_above_20": value, "mu_min_above_20_ghz": frequency / 1e9}
 
 
+def on_grid(network):
+    if len(network.f) != len(GRID) or np.abs(network.f - GRID).max() > 1e3:
+        raise MeasurementError(f"{network.name}: expected {len(GRID)} points from 55 to 66 GHz "
+                               "in 0.25 GHz steps")
+    return network
+
+
+def touchstone(folder):
+    networks = [on_grid(load(folder, code)) for code in range(CODES)]
+    gains = gain_db(np.array([sdd21(n)[at_frequency(n, CENTRE)] for n in networks]))
+    return {"s21_min_db": float(gains.min()), "s21_max_db": float(gains.max())}
+
+
+def run_logs(folder):
+    """The deck's run.log, or the log of each sign where benches/warm.py swept the codes."""
+    signs = [folder / f"run_{sign}.log" for sign in (0, 1)]
+    if any(path.exists() for path in signs):
+        return signs
+    return [folder / "run.log"]
+
+
 BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,
-           "stability": stability, "check": lambda folder: {}}
+           "stability": stability, "touchstone": touchstone, "check": lambda folder: {}}
 
 
 def main(argv):
@@ -189,7 +212,8 @@ def main(argv):
         print(f"gadwall.post: no run folder {str(folder)!r}", file=sys.stderr)
         return 2
     try:
-        check_log(folder / "run.log")
+        for log in run_logs(folder):
+            check_log(log)
         figures = BENCHES[argv[0]](folder)
     except MeasurementError as error:
         print(f"gadwall.post: {error}", file=sys.stderr)

@@ -89,6 +89,45 @@ def test_transient_operating_point_fails(run, capsys):
     assert "transient" in capsys.readouterr().err
 
 
+@pytest.fixture
+def warm_run(run):
+    """A folder as benches/warm.py leaves it, with one log a sign and no run.log."""
+    (run / "run.log").unlink()
+    for sign in (0, 1):
+        shutil.copy(CASES / "sign_sweep_log.txt", run / f"run_{sign}.log")
+    return run
+
+
+def test_warm_folder_is_read_through_both_sign_logs(warm_run, capsys):
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 0
+    assert f"max_gap_deg = {STEP:.6g}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_warm_transient_operating_point_fails_in_either_sign(warm_run, capsys, sign):
+    shutil.copy(CASES / "sign_sweep_transient_log.txt", warm_run / f"run_{sign}.log")
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 1
+    error = capsys.readouterr().err
+    assert f"run_{sign}.log" in error and "transient" in error
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_warm_folder_missing_a_sign_log_fails(warm_run, capsys, sign):
+    (warm_run / f"run_{sign}.log").unlink()
+    fill_codes(warm_run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(warm_run)]) == 1
+    assert f"run_{sign}.log" in capsys.readouterr().err
+
+
+def test_folder_without_any_log_fails(run, capsys):
+    (run / "run.log").unlink()
+    fill_codes(run, [57e9, 60e9, 64e9])
+    assert post.main(["codes", str(run)]) == 1
+    assert "run.log" in capsys.readouterr().err
+
+
 def test_missing_code_fails(run):
     fill_codes(run, [57e9, 60e9, 64e9])
     (run / "sp_17.txt").unlink()
@@ -175,6 +214,23 @@ def test_stability_fails_on_a_missing_or_garbled_code(run):
     (run / "sp_12.txt").unlink()
     with pytest.raises(MeasurementError):
         post.stability(run)
+
+
+@pytest.mark.parametrize("low, high", [(9, 50), (50, 9)])
+def test_touchstone_gain_range_in_both_orders(run, low, high):
+    grid = np.arange(220, 265) * 0.25e9
+    gains = {low: 7.0, high: 13.0}
+    fill_codes(run, grid, gain=lambda code: np.full(len(grid), gains.get(code, 10.0)))
+    figures = post.touchstone(run)
+    assert figures["s21_min_db"] == pytest.approx(7.0)
+    assert figures["s21_max_db"] == pytest.approx(13.0)
+
+
+def test_touchstone_needs_its_grid(run):
+    grid = np.arange(110, 133) * 0.5e9
+    fill_codes(run, grid, gain=lambda code: np.full(len(grid), 10.0))
+    with pytest.raises(MeasurementError, match="0.25 GHz steps"):
+        post.touchstone(run)
 
 
 def test_noise_worst_state_in_both_orders(run, tmp_path):
