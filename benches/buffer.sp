@@ -72,12 +72,14 @@ let buffer_gain_57_db = gain_db[0]
 let buffer_gain_60_db = gain_db[12]
 let buffer_gain_64_db = gain_db[28]
 let buffer_gain_spread_db = vecmax(gain_db) - buffer_gain_min_db
+let buffer_tilt_db = buffer_gain_64_db - buffer_gain_57_db
 echo "buffer_gain_db = $&buffer_gain_db"
 echo "buffer_gain_min_db = $&buffer_gain_min_db"
 echo "buffer_gain_57_db = $&buffer_gain_57_db"
 echo "buffer_gain_60_db = $&buffer_gain_60_db"
 echo "buffer_gain_64_db = $&buffer_gain_64_db"
 echo "buffer_gain_spread_db = $&buffer_gain_spread_db"
+echo "buffer_tilt_db = $&buffer_tilt_db"
 echo "buffer_s11_max_db = $&buffer_s11_max_db"
 echo "buffer_s22_max_db = $&buffer_s22_max_db"
 

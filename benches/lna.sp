@@ -113,6 +113,7 @@ let lna_gain_57_db = gain_db[0]
 let lna_gain_60_db = gain_db[12]
 let lna_gain_64_db = gain_db[28]
 let lna_gain_spread_db = lna_gain_max_db - lna_gain_min_db
+let lna_tilt_db = lna_gain_64_db - lna_gain_57_db
 echo "lna_gain_db = $&lna_gain_db"
 echo "lna_gain_min_db = $&lna_gain_min_db"
 echo "lna_gain_max_db = $&lna_gain_max_db"
@@ -120,6 +121,7 @@ echo "lna_gain_57_db = $&lna_gain_57_db"
 echo "lna_gain_60_db = $&lna_gain_60_db"
 echo "lna_gain_64_db = $&lna_gain_64_db"
 echo "lna_gain_spread_db = $&lna_gain_spread_db"
+echo "lna_tilt_db = $&lna_tilt_db"
 
 * noise at 60 ghz, at the sign input and at the sign output
 noise v(noise_mid_p, noise_mid_n) vsource lin 1 60e9 60e9

@@ -28,16 +28,11 @@ from gadwall.figures import common_phase_deg, gain_db, phase_deg, state_errors  
 BLOCKS = ("model_bank", "model_stages")
 
 
-def block_run(folder, name, includes):
-    title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
-    return warm.run(folder, f"block_{name}", f"{title}\n{includes}{body}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     includes = warm.signoff_includes()
     try:
-        logs = [block_run(folder, name, includes) for name in BLOCKS]
+        logs = [warm.block_run(folder, name, includes) for name in BLOCKS]
         channel, banks = model.channel_from_runs(folder, float(os.environ["SIGNOFF_TEMP"]))
         model.save(channel, folder / "model.json")
         codes, targets = read_table(ROOT / post.TABLE)

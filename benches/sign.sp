@@ -32,11 +32,15 @@ xdrv_load sign vdd vdd_drv 0 itail_load qb_p_load qb_n_load signdrv
 xsign_load load_in_p load_in_n load_mid_p load_mid_n vb_sign_load qb_p_load qb_n_load vdd 0 sign
 xwire_load_p load_mid_p 0 cparasitic c=4f
 xwire_load_n load_mid_n 0 cparasitic c=4f
-xrtps_load load_mid_p load_mid_n load_out_p load_out_n code code code code code vdd vdd_drv 0 rtps
+* zero-volt probes give the power delivered into the rtps
+vprobe_p load_mid_p load_rtps_p dc 0
+vprobe_n load_mid_n load_rtps_n dc 0
+xrtps_load load_rtps_p load_rtps_n load_out_p load_out_n code code code code code vdd vdd_drv 0 rtps
 vcode code_source 0 dc 0
 rcode code_source code 1k
-v5 load_in_p 0 dc 0 ac 0 portnum 5 z0 50
-v6 load_in_n 0 dc 0 ac 0 portnum 6 z0 50
+* in an ac run the ports drive 1 v across 100 ohm between them
+v5 load_in_p 0 dc 0 ac 0.5 portnum 5 z0 50
+v6 load_in_n 0 dc 0 ac 0.5 180 portnum 6 z0 50
 v7 load_out_p 0 dc 0 ac 0 portnum 7 z0 50
 v8 load_out_n 0 dc 0 ac 0 portnum 8 z0 50
 
@@ -143,6 +147,17 @@ while state < 2
     set phase1 = "$&phase_60"
     set s11_1 = "$&s11_max"
     set s22_1 = "$&s22_max"
+  end
+
+  * transducer gain into the rtps, 57 to 64 ghz
+  ac lin 29 57e9 64e9
+  let delivered = 0.5*real(v(load_rtps_p)*conj(i(vprobe_p)) + v(load_rtps_n)*conj(i(vprobe_n)))
+  let into_rtps_db = 10*log10(delivered*8*100)
+  let tilt = into_rtps_db[28] - into_rtps_db[0]
+  if state = 0
+    echo "sign_tilt0_db = $&tilt"
+  else
+    echo "sign_tilt1_db = $&tilt"
   end
 
   * noise at 60 ghz, port 1 is the source and the port resistances are noiseless

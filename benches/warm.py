@@ -8,7 +8,8 @@ signoff runs this as a command bench, once for each corner and sample. In $SIGNO
 2. for each sign, writes that solution as .nodeset lines for the channel's pins and active
    blocks (gadwall.start), and runs benches/BENCH.sp over the codes of that sign, each from
    that start, with the sparse solver KLU but for noise,
-3. prints the deck's own figures and those of `gadwall.post BENCH` from its files.
+3. prints the deck's own figures and those of `gadwall.post BENCH` from its files, and for
+   the band deck the active chain's tilt from benches/chain.sp.
 Every deck includes the same header, so they draw the same mismatch sample. Any failed run,
 error line, transient operating point or missing file exits 1. Only the start changes:
 ngspice releases the nodesets and iterates to its own tolerances.
@@ -28,6 +29,8 @@ from gadwall.logs import check_log  # noqa: E402
 from gadwall.start import nodesets, read_operating_point  # noqa: E402
 
 BENCHES = ("states", "codes", "band", "noise", "stability", "touchstone")
+# block decks run beside a sweep, whose figures the bench prints too
+COMPANIONS = {"band": "chain"}
 # ngspice 45 runs .noise with the sparse solver only
 SPARSE = ("noise",)
 # the start of each sign: code 0 is sign 0 with every bit low, code 63 sign 1 with every bit high
@@ -133,6 +136,12 @@ def sweep_both_signs(bench, folder, includes):
     return [start_log, *logs]
 
 
+def block_run(folder, name, includes):
+    """Run a block deck of benches/ from the simulator's own start."""
+    title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
+    return run(folder, f"block_{name}", f"{title}\n{includes}{body}")
+
+
 def signoff_includes():
     return (f".include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
@@ -145,8 +154,10 @@ def main(argv):
     bench = argv[0]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        start_log, *logs = sweep_both_signs(bench, folder, signoff_includes())
+        includes = signoff_includes()
+        start_log, *logs = sweep_both_signs(bench, folder, includes)
         figures = post.BENCHES[bench](folder)
+        companion = block_run(folder, COMPANIONS[bench], includes) if bench in COMPANIONS else ""
         counts = [iterations(text) for text in [start_log, *logs]]
     except (MeasurementError, subprocess.TimeoutExpired) as error:
         print(f"warm {bench}: {error}", file=sys.stderr)
@@ -154,8 +165,8 @@ def main(argv):
     gmin = gmin_steps(logs)
     print(f"# start: {counts[0]} iterations for codes {START_CODES}")
     print(f"# sweeps: {counts[1]} and {counts[2]} iterations, {gmin} operating points by gmin stepping")
-    # the deck's own figures, as the sign 0 sweep printed them
-    for line in logs[0].splitlines():
+    # the deck's own figures, as the sign 0 sweep printed them, and the companion's
+    for line in (logs[0] + "\n" + companion).splitlines():
         found = FIGURE.match(line.strip())
         if found:
             print(line.strip())

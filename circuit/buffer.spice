@@ -14,9 +14,9 @@ xrdcn in_n vss vss rppd w=0.5u l=38u
 * 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
 xrbp vb nip vss rppd w=0.5u l=4.6u
 xrbn vb nin vss rppd w=0.5u l=4.6u
-* resonates c_pi with the emitter inductor near 62 ghz, above the band centre
-xlbp nip bp ind l=121p
-xlbn nin bn ind l=121p
+* resonates c_pi with the emitter inductor above the band centre
+xlbp nip bp ind l=119p
+xlbn nin bn ind l=119p
 
 * input pair
 * ten nx=1 units a side carry 5 ma at the replica density, and spread their area one by one
@@ -49,14 +49,14 @@ xq2p colp vcas c1p vss npn13G2 Nx=10
 xq2n coln vcas c1n vss npn13G2 Nx=10
 
 * collector load
-* tunes the collector with the output cap near 58 ghz
-xlc colp coln vdd ind_ct l=136p
+* tunes the collector with the output cap, below the band so that the chain falls by about 1.7 db at tt
+xlc colp coln vdd ind_ct l=127p
 * 110 ohm shunt holds the gain near 7 db and matches the output
-xrcp vdd colp vss rppd w=2u l=0.58u
-xrcn vdd coln vss rppd w=2u l=0.58u
-* 80 ff series cap completes the output match
-xcoutp colp out_p cap_cmim w=7.3u l=7.3u
-xcoutn coln out_n cap_cmim w=7.3u l=7.3u
+xrcp vdd colp vss rppd w=2u l=0.59u
+xrcn vdd coln vss rppd w=2u l=0.59u
+* 95 ff series cap completes the output match
+xcoutp colp out_p cap_cmim w=7.9u l=7.9u
+xcoutn coln out_n cap_cmim w=7.9u l=7.9u
 
 * local bypass
 xccas vcas vss cap_cmim w=20u l=20u

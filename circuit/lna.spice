@@ -10,9 +10,9 @@ xcinn in_n nin cap_cmim w=12u l=12u
 * 4.1k is the 24k unit feed over six units, as in the replica, so base current errors cancel
 xrbp vb nip vss rppd w=0.5u l=7.67u
 xrbn vb nin vss rppd w=0.5u l=7.67u
-* resonates c_pi with the emitter inductor near 62 ghz, above the band centre
-xlbp nip bp ind l=147p
-xlbn nin bn ind l=147p
+* resonates c_pi with the emitter inductor above the band centre
+xlbp nip bp ind l=134p
+xlbn nin bn ind l=134p
 
 * input pair
 * six nx=1 units a side carry 3 ma at the replica density of 0.5 ma per emitter
@@ -39,15 +39,15 @@ xq2p colp vcas c1p vss npn13G2 Nx=6
 xq2n coln vcas c1n vss npn13G2 Nx=6
 
 * collector load
-* tuned above the band, so its rising slope offsets the falling transconductance
-xlc colp coln vdd ind_ct l=141p
-* 320 ohm shunt sets the output resistance and lowers the loaded q, so the slope moves less over the corners
-xrcp vdd colp vss rppd w=1u l=0.95u
-xrcn vdd coln vss rppd w=1u l=0.95u
-* 19 ff series cap with the shunt inductor drives the sign input and peaks above the band,
-* so the lna alone is not matched to 50 ohm (s22 of -2 to -5 db)
-xcoutp colp out_p cap_cmim w=3.6u l=3.6u
-xcoutn coln out_n cap_cmim w=3.6u l=3.6u
+* 480 ph only feeds the collector, the sign stage's base inductor tunes this node
+xlc colp coln vdd ind_ct l=480p
+* 340 ohm shunt sets the collector resistance and the loaded q of the interstage match
+xrcp vdd colp vss rppd w=1u l=1.05u
+xrcn vdd coln vss rppd w=1u l=1.05u
+* about 110 ff only blocks dc. a small series cap here would set the interstage resonance
+* and move it 10 % with the cap corner. the lna alone is not matched to 50 ohm (s22 near -2.5 db)
+xcoutp colp out_p cap_cmim w=8.4u l=8.4u
+xcoutn coln out_n cap_cmim w=8.4u l=8.4u
 * 20k holds each output at 0 v dc, because the node between this cap and the next
 * stage's coupling cap has no other dc path and leaves the operating point singular
 xrdcp out_p vss vss rppd w=0.5u l=38u

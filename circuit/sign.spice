@@ -10,9 +10,10 @@ xcin_n in_n feed_n cap_cmim w=18u l=18u
 * 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
 xrb_p vb feed_p vss rppd w=0.5u l=4.6u
 xrb_n vb feed_n vss rppd w=0.5u l=4.6u
-* resonates c_pi with the emitter inductor near 61 ghz, above the band centre
-xlb_p feed_p base_p ind l=88p
-xlb_n feed_n base_n ind l=88p
+* series arm of the low-pass interstage match, with the lna collector and c_pi as its shunt arms,
+* so an inductor, which holds its value over the corners, tunes the lna output
+xlb_p feed_p base_p ind l=290p
+xlb_n feed_n base_n ind l=290p
 
 * transconductor
 * ten nx=1 units a side at the replica density give 5 ma, and the emitter inductor's series resistance trims it to about 4 ma
@@ -52,15 +53,15 @@ xcqb_p qb_p vss cap_cmim w=20u l=20u
 xcqb_n qb_n vss cap_cmim w=20u l=20u
 
 * collector load and output match
-* tunes the collector with the output cap, staggered against the lna load
-xlc_p load_p vdd ind l=131p
-xlc_n load_n vdd ind l=131p
+* tunes the collector above the band and sets the chain's mean tilt
+xlc_p load_p vdd ind l=103p
+xlc_n load_n vdd ind l=103p
 * 260 ohm shunt sets the output resistance for the match and a loaded q near 2
 xrl_p load_p vdd vss rppd w=2u l=1.75u
 xrl_n load_n vdd vss rppd w=2u l=1.75u
-* 49 ff series cap with the shunt inductor forms the 50 ohm output l-match
-xcout_p load_p out_p cap_cmim w=5.7u l=5.7u
-xcout_n load_n out_n cap_cmim w=5.7u l=5.7u
+* 60 ff series cap with the shunt inductor forms the 50 ohm output l-match
+xcout_p load_p out_p cap_cmim w=6.3u l=6.3u
+xcout_n load_n out_n cap_cmim w=6.3u l=6.3u
 
 * local bypass
 * 150 ff keeps replica noise off the bases
