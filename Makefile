@@ -11,7 +11,7 @@ JOBS ?= 2
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
@@ -23,6 +23,7 @@ help:
 	@echo "make loads       prints the load loss of every code at tt, schematic and extracted rload"
 	@echo "make crossings   runs the block benches at the crossings and writes doc/crossings.rst"
 	@echo "make picture     redraws doc/rload_layout.png"
+	@echo "make equalizer   sweeps the equalizing resistor over 4 to 12 ohm and writes doc/equalizer.rst"
 	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
 	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
@@ -94,6 +95,19 @@ crossings: $(VENV)/ready layout
 	-$(SIGNOFF) sim sweeps/crossings.toml bias lna sign buffer rload --samples 0 -j $(JOBS) \
 	  --out build/crossings
 	$(PYTHON) -m gadwall.crossings sweeps/crossings.toml build/crossings doc/crossings.rst
+
+# the equalizing resistor of the drawn load over 4 to 12 ohm at every corner, from copies of the
+# netlist that signs off; the record in doc/equalizer.rst is committed
+# signoff sim exits 1 on the missed range row, so a run that gave no figure is found by the writer
+EQUALIZER_OHMS = 4 6 8 10 12
+equalizer: $(VENV)/ready layout
+	rm -rf build/equalizer
+	@for ohms in $(EQUALIZER_OHMS); do \
+	  $(PYTHON) -m gadwall.equalizer netlists $$ohms build/equalizer/netlists/$${ohms}_ohm || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) rload model -D rload_schematic=build/equalizer/netlists/$${ohms}_ohm/schematic.spice \
+	    -D rload_netlist=build/equalizer/netlists/$${ohms}_ohm/extracted.spice --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(JOBS) --out build/equalizer/$${ohms}_ohm; \
+	done; true
+	$(PYTHON) -m gadwall.equalizer write build/equalizer doc/equalizer.rst "make equalizer"
 
 # the model at one corner with its mismatch spread from 20 samples of its block runs, and the
 # four-element array built from it; the summaries and plots in doc/array are committed
