@@ -5,7 +5,7 @@ gadwall-phaser kick at the input, real terminations
 .control
 optran 1 1 1 0 1u 0
 
-* stage currents at code 0
+* stage currents at the run's code
 op
 let stage = 1e3 * abs(l.xchannel.xlna.xlep.l1#branch)
 echo "i_lna_p_ma = $&stage"
@@ -22,21 +22,10 @@ echo "i_buffer_n_ma = $&stage"
 let port_dc = 1e6 * vecmax(abs(v(rfin_p)) + abs(v(rfin_n)) + abs(v(rfout_p)) + abs(v(rfout_n))) / 50
 echo "port_dc_ua = $&port_dc"
 
-* kick at code 0, sign 0
+* kick
 .include benches/kick_ring.spice
-set ring_code0 = $&ring
-echo "ring_ratio_code0 = $&ring"
+echo "ring_ratio = $&ring"
 let peak = 1e3 * early
-echo "kick_peak_code0_mv = $&peak"
-
-* kick at code 63, sign 1, from its own operating point
-alter @vcode[pwl] = [ 0 63 1 63 ]
-.include benches/kick_ring.spice
-echo "ring_ratio_code63 = $&ring"
-let peak = 1e3 * early
-echo "kick_peak_code63_mv = $&peak"
-
-let worst = max($ring_code0, ring)
-echo "ring_ratio = $&worst"
+echo "kick_peak_mv = $&peak"
 .endc
 .end

@@ -1,13 +1,19 @@
+import importlib.util
 import re
 import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from gadwall import MeasurementError
+
 ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("kick", ROOT / "benches" / "kick.py")
+kick = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(kick)
+
 BENCH = ROOT / "benches" / "kick.sp"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 SOURCE = "benches/kick_source.spice"
@@ -35,13 +41,17 @@ def kick_limit():
     return row["max"]
 
 
-def split_bench():
-    """Netlist lines of the bench without the channel's fixture, and its control lines from the
-    first kick to the end of the section."""
-    netlist, _, control = BENCH.read_text().partition(".control\n")
-    netlist = [line for line in netlist.splitlines()[1:] if line.strip() != ".include benches/fixture.spice"]
+def resonator_parts():
+    """Netlist of the bench without the channel's fixture, and its control section from the kick
+    on, with the windows and the stop time printed."""
+    _, netlist, control = kick.warm.split_deck(BENCH)
+    netlist = [line for line in netlist.splitlines() if line.strip() != ".include benches/fixture.spice"]
     control = control.splitlines()
-    return netlist, control[control.index(f".include {RING}"):control.index(".endc")]
+    end = control.index(".endc")
+    return "\n".join(netlist) + "\n", "\n".join([
+        ".control", *control[control.index(f".include {RING}"):end],
+        'echo "early_end = $&early_end"', 'echo "late_start = $&late_start"',
+        "let stop = vecmax(time)", 'echo "stop = $&stop"', *control[end:], ""])
 
 
 def resonator(inductance, damping=""):
@@ -65,23 +75,15 @@ def resonator(inductance, damping=""):
 def run_kick(tmp_path, circuit):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    netlist, control = split_bench()
+    netlist, control = resonator_parts()
     options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
-    deck = "\n".join(["kick set-up on a known resonator", *circuit, *netlist, f".options {options}",
-                      ".control", *control,
-                      'echo "early_end = $&early_end"', 'echo "late_start = $&late_start"',
-                      "let stop = vecmax(time)", 'echo "stop = $&stop"', ".endc", ".end", ""])
-    path = tmp_path / "kick.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, capture_output=True, text=True,
-                            timeout=60)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"^\s*error|timestep too small", log, re.I | re.M), log
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    (tmp_path / "benches").symlink_to(ROOT / "benches")
+    logs = kick.run_codes(tmp_path, f".options {options}\n", "kick set-up on a known resonator",
+                          "\n".join(circuit) + "\n" + netlist, control)
+    figures = {name: float(value) for name, value in FIGURE.findall("\n".join(kick.report(logs)))}
     for name in ("ring_ratio", "ring_ratio_code0", "ring_ratio_code63", "kick_peak_code0_mv",
                  "early_end", "late_start", "stop"):
-        assert name in figures, f"{name} missing from\n{log}"
+        assert name in figures, f"{name} missing from\n{logs}"
     return figures
 
 
@@ -116,16 +118,62 @@ def expected(figures, inductance, series=0.0):
 
 
 def test_the_bench_takes_its_whole_kick_from_the_shared_files():
-    netlist, control = split_bench()
-    assert f".include {SOURCE}" in netlist
-    assert control.count(f".include {RING}") == 2
-    assert any(line.startswith("alter @vcode[pwl] = [ 0 63") for line in control)
+    _, netlist, control = kick.warm.split_deck(BENCH)
+    assert f".include {SOURCE}" in netlist.splitlines()
+    assert control.splitlines().count(f".include {RING}") == 1
+    assert "vcode" not in control
     own = [line for line in BENCH.read_text().lower().splitlines()
            if re.match(r"\s*\.?(tran|options?|meas|vkick|rin_|rout_)\b", line)]
     assert own == []
     assert "method=trap" in (ROOT / SOURCE).read_text()
     step = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", (ROOT / RING).read_text(), re.M)
     assert step and number(step.group(3)) <= 0.05e-12
+
+
+@pytest.mark.parametrize("code", kick.CODES)
+def test_each_deck_sets_the_code_before_its_operating_point(code):
+    title, netlist, control = kick.warm.split_deck(BENCH)
+    deck = kick.code_deck(title, ".include header\n", netlist, control, code)
+    lines = deck.splitlines()
+    first = min(index for index, line in enumerate(lines)
+                if re.match(r"(op|tran)\b", line) or line == f".include {RING}")
+    dc = [(index, number(found.group(1))) for index, line in enumerate(lines)
+          if (found := re.fullmatch(r"alter vcode dc = (\S+)", line))]
+    pwl = [(index, found.group(1).split()) for index, line in enumerate(lines)
+           if (found := re.fullmatch(r"alter @vcode\[pwl\] = \[ (.*) \]", line))]
+    assert len(dc) == 1 and len(pwl) == 1
+    assert dc[0][0] < first and pwl[0][0] < first
+    assert dc[0][1] == code
+    times, values = pwl[0][1][::2], pwl[0][1][1::2]
+    assert number(times[0]) == 0 and len(times) == len(values) >= 2
+    assert [number(value) for value in values] == [code] * len(values)
+
+
+def test_a_bench_that_sets_the_code_itself_fails():
+    with pytest.raises(MeasurementError, match="vcode"):
+        kick.set_code(".control\nalter vcode dc = 5\nop\n.endc\n.end\n", 63)
+
+
+def test_a_log_without_a_ring_figure_fails():
+    log = "i_lna_p_ma = 2.9\nring_ratio = 2.4e-06\nkick_peak_mv = 27.5\n"
+    assert kick.kick_figures(log, 63) == {"ring_ratio": 2.4e-6, "kick_peak_mv": 27.5}
+    bad = [log.replace("ring_ratio = 2.4e-06\n", ""), log.replace("kick_peak_mv = 27.5\n", ""),
+           log.replace("2.4e-06", "nan"), log.replace("2.4e-06", "2.4e-06x"),
+           log + "ring_ratio = 3e-05\n", log.replace("27.5", "0"),
+           log + "Note: vcode: " + kick.STALE_START + ".\n"]
+    for text in bad:
+        with pytest.raises(MeasurementError):
+            kick.kick_figures(text, 63)
+
+
+def test_the_report_takes_the_worse_code_and_the_currents_at_code_0():
+    logs = {0: "i_lna_p_ma = 2.9\nring_ratio = 2e-06\nkick_peak_mv = 27.5\n",
+            63: "i_lna_p_ma = 3.1\nring_ratio = 3e-05\nkick_peak_mv = 16.5\n"}
+    assert kick.report(logs) == ["i_lna_p_ma = 2.9", "ring_ratio_code0 = 2e-06",
+                                 "kick_peak_code0_mv = 27.5", "ring_ratio_code63 = 3e-05",
+                                 "kick_peak_code63_mv = 16.5", "ring_ratio = 3e-05"]
+    logs[0], logs[63] = logs[63], logs[0]
+    assert kick.report(logs)[-1] == "ring_ratio = 3e-05"
 
 
 def test_a_light_ring_fails_the_kick_row(tmp_path):

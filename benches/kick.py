@@ -1,0 +1,103 @@
+"""Kick the channel at codes 0 and 63 with benches/kick.sp, each code in an ngspice run of its own.
+
+signoff runs this as a command bench in $SIGNOFF_DIR, once for each corner and sample.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import warm  # noqa: E402
+from gadwall import MeasurementError  # noqa: E402
+
+BENCH = ROOT / "benches" / "kick.sp"
+CODES = (0, 63)
+RING = ("ring_ratio", "kick_peak_mv")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
+# ngspice takes a transient's operating point from a source's dc value and only notes it, so a
+# code set in the pwl alone is kicked while the code pins are still switching
+STALE_START = "dc value used for op instead of transient time=0 value"
+
+
+def set_code(control, code):
+    """The control section with vcode's dc value and pwl both at the code before any analysis.
+
+    A second transient in one ngspice 45 run crashed at tt, so every code gets a deck and a
+    process of its own.
+    """
+    if not control.startswith(".control\n"):
+        raise MeasurementError("the control section must open with .control")
+    if "vcode" in control:
+        raise MeasurementError("the kick deck must leave vcode to benches/kick.py")
+    lines = [f"alter vcode dc = {code}", f"alter @vcode[pwl] = [ 0 {code} 1 {code} ]"]
+    return control.replace(".control\n", ".control\n" + "\n".join(lines) + "\n", 1)
+
+
+def code_deck(title, includes, netlist, control, code):
+    return f"{title} at code {code}\n{includes}{netlist}{set_code(control, code)}"
+
+
+def kick_figures(text, code):
+    """The ring ratio and early peak of one code's log."""
+    if STALE_START in text:
+        raise MeasurementError(f"code {code}: the transient started from another code")
+    printed = FIGURE.findall(text)
+    figures = {}
+    for name in RING:
+        values = [value for found, value in printed if found == name]
+        if len(values) != 1:
+            raise MeasurementError(f"code {code}: {name} printed {len(values)} times")
+        try:
+            value = float(values[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"code {code}: {name} = {values[0]} is not a figure")
+        figures[name] = value
+    if figures["kick_peak_mv"] == 0:
+        raise MeasurementError(f"code {code}: no early peak")
+    return figures
+
+
+def report(logs):
+    """The bench's figures from the log of each code, the operating point's from code 0."""
+    lines = [f"{name} = {value}" for name, value in FIGURE.findall(logs[CODES[0]])
+             if name not in RING]
+    kicks = {code: kick_figures(logs[code], code) for code in CODES}
+    for code in CODES:
+        lines.append(f"ring_ratio_code{code} = {kicks[code]['ring_ratio']:.6g}")
+        lines.append(f"kick_peak_code{code}_mv = {kicks[code]['kick_peak_mv']:.6g}")
+    worst = max(kicks[code]["ring_ratio"] for code in CODES)
+    lines.append(f"ring_ratio = {worst:.6g}")
+    return lines
+
+
+def run_codes(folder, includes, title, netlist, control):
+    logs = {}
+    for code in CODES:
+        deck = code_deck(title, includes, netlist, control, code)
+        logs[code] = warm.run(folder, f"kick_{code}", deck)
+    return logs
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        logs = run_codes(folder, warm.signoff_includes(), *warm.split_deck(BENCH))
+        lines = report(logs)
+    except (MeasurementError, subprocess.TimeoutExpired) as error:
+        print(f"kick: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
