@@ -254,10 +254,10 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        400 ps read 8.7e-10 under those settings, against 0.053 over the same windows with
        trapezoidal integration.
      - Trapezoidal integration at a step of 0.05 ps over 400 ps, with the early window from 0 to
-       200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each from its own
-       operating point, and the worse taken. A ring with a decay time above about 55 ps (a Q of
-       about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the ratio is 2.4e-6 at code 0
-       and 3.2e-5 at code 63.
+       200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each in an ngspice run
+       of its own from its own operating point, and the worse taken. A ring with a decay time
+       above about 55 ps (a Q of about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the
+       ratio is 2.4e-6 at code 0 and 3.2e-5 at code 63, and at tt 3.3e-6 and 4.3e-5.
      - The kick row, and tests that run the bench's own kick source, transient and measurement on
        300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
        10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.

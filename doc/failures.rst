@@ -278,3 +278,20 @@ Kick bench blind to a ring
   2.2e-13. The channel at ff_cold reads 2.4e-6 at code 0 and 3.2e-5 at code 63, and the bench
   takes 46 s on one core. Trapezoidal integration of the channel ran without a step failure
   at ff_cold.
+
+Second kick from the first code's operating point
+  Cause: the kick bench kicked both codes in one ngspice run and moved to code 63 by altering
+  the pwl of vcode alone. The simulator takes a transient's operating point from a source's dc
+  value, which stayed at 0, and only notes this in the log, so code 63 was kicked while its
+  code pins were still switching from code 0. The second transient of the run also crashed
+  ngspice 45 at tt in three runs of three, by a segmentation fault or a heap corruption abort,
+  whether or not the dc value was altered as well and whether or not the first run's vectors
+  were saved and destroyed in between. At ff_cold it happened to complete in two runs.
+  Fix: the kick bench is a script that writes a deck for each code from the kick deck, with
+  both the dc value and the pwl of vcode set to the code ahead of the operating point, and
+  runs each in an ngspice process of its own. A run fails on a crash, an error line, a
+  transient operating point, the simulator's note of a dc value used in place of the
+  transient's start, or a ring ratio or early peak that is missing or not a number. The ring
+  ratio is 3.3e-6 at code 0 and 4.3e-5 at code 63, with early peaks of 17.0 and 10.0 mV. At
+  ff_cold it is 2.4e-6 and 3.2e-5 with peaks of 27.5 and 16.5 mV, unchanged from the run in
+  which code 63 started from code 0's operating point. Both corners took 45 s on two cores.
