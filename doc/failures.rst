@@ -205,10 +205,8 @@ Flatness of the active stages
   output cap. Every change that lowered one corner raised the other, and the best kept is
   0.60, 1.17, 0.72 and 1.23 dB (lna load 141 pH), 1.0 dB of gain below the first cut at
   ss_hot.
-  Fix: the chain is as attempt 3 left it. With the rtps dropping about 2.5 dB by itself the
-  flatness row stays open, with its figures in signoff/pending. More active gain at ss_hot
-  would let the loads run at a loaded Q near 1, so that their slope moves less over the
-  corners, and was not simulated.
+  Fix: the chain was kept as attempt 3 left it, and the flatness row stayed open at 3.91 dB
+  at ff_cold. The later fix is under Flatness with a falling chain.
 
 Gain traded away by the first fit
   Cause: the first least-squares fit had no gain floor and gave up 3.2 dB at ss_hot.
@@ -292,6 +290,77 @@ Second kick from the first code's operating point
   runs each in an ngspice process of its own. A run fails on a crash, an error line, a
   transient operating point, the simulator's note of a dc value used in place of the
   transient's start, or a ring ratio or early peak that is missing or not a number. The ring
-  ratio is 3.3e-6 at code 0 and 4.3e-5 at code 63, with early peaks of 17.0 and 10.0 mV. At
-  ff_cold it is 2.4e-6 and 3.2e-5 with peaks of 27.5 and 16.5 mV, unchanged from the run in
+  ratio at tt is 3.3e-6 at code 0 and 4.3e-5 at code 63, with early peaks of 17.0 and 10.0 mV.
+  At ff_cold it is 2.4e-6 and 3.2e-5 with peaks of 27.5 and 16.5 mV, unchanged from the run in
   which code 63 started from code 0's operating point. Both corners took 45 s on two cores.
+
+Kick spectrum with a null near 333 GHz
+  Cause: the kick of 2 ps with 1 ps edges has the first null of its spectrum near 333 GHz,
+  so a ring near that frequency was hardly excited.
+  Fix: a kick of 0.5 ps with 0.5 ps edges, whose first null lies near 1 THz. With the retuned
+  chain the ring ratio at ff_cold is 3.3e-5 at code 0 and 1.0e-4 at code 63.
+
+Flatness with a falling chain
+  Cause: the three attempts above aimed at a flat active chain, but the rtps tilt is not
+  symmetric. Between 50 ohm ports it runs from about -0.6 dB (code 9) to +2.5 dB (code 27)
+  over 57 to 64 GHz, so the chain must fall by about 1 dB, and above all its tilt must move
+  less over the corners. The chain (lna, sign stage and buffer cascaded in the model) tilted
+  -1.51, -0.08, -1.08 and +1.14 dB at ss_hot, tt, ss_cold and ff_cold. On the model's block
+  runs at tt, each element raised by 10 % alone moved the chain's tilt by -0.39 dB for the
+  19 fF series cap at the lna output, -0.95 dB for the lna load inductor, -0.24 dB for the
+  sign load inductor and -0.05 dB for the lna collector's wire estimate, and by 0.05 dB or
+  less for every other cap and inductor of the three stages. At ff_cold the cap corner set to
+  wcs took the chain from +1.14 to +0.21 dB and the HBT corner set to wcs to -0.01 dB. The
+  interstage resonance of the lna's collector, tuned by a small mim cap in series with the
+  sign input, moved the most.
+  Attempt 4: a Nelder-Mead fit of twelve values (the load and base inductors, the shunt
+  resistors and the output caps of the three stages) on the model at all four corners, with
+  a floor of 8.5 dB on the lowest state at ss_hot. It centred the tilt but did not shrink its
+  movement (-2.60 dB at ss_hot to -0.13 dB at ff_cold), and the best flatness of the model was
+  2.82 dB.
+  Attempt 5: the lna's output cap enlarged to a dc block of about 110 fF, its load inductor
+  raised to a feed of 200 to 450 pH, and the sign stage's base inductor raised to 150 to
+  260 pH, so that the lna collector capacitance, that inductor and c_pi form a low-pass match
+  whose series arm is an inductor. Over 18 points of that grid the chain's tilt moved only 0.6
+  to 0.9 dB from ss_hot to ff_cold, but it sat at -2.1 to -3.7 dB, and the model's flatness
+  was 2.5 to 3.6 dB.
+  Attempt 6: from attempt 5, the sign load lowered to about 103 pH and the buffer load to
+  127 pH to lift the mean tilt, and the twelve values refined by the same fit. The chain tilts
+  -2.31, -1.67, -2.10 and -0.62 dB at ss_hot, tt, ss_cold and ff_cold (band bench's chain
+  deck), a movement of 1.7 dB against 2.65 dB before.
+  Fix: attempt 6, with the table remade at tt. On transistors with the extracted rload the
+  flatness is 1.84, 1.66, 1.64 and 1.90 dB at ss_hot, tt, ss_cold and ff_cold (3.91 dB at
+  ff_cold before). It cost 0.3 dB of the lowest S21 at ss_hot (9.93 against 10.19 dB), the
+  nominal RMS phase error at ss_hot rose from 4.91 to 5.38 degrees, the RMS gain error is 0.99
+  to 1.13 dB (0.92 to 1.08 before), the worst S11 is -11.3 dB at ff_cold (-12.4 before) and
+  the worst noise figure 5.92 dB at ss_hot (5.94 before). The model's Friis noise figure,
+  which takes each stage's noise factor from a 100 ohm source, read 8.17 dB at ss_hot against
+  the channel's 5.92 dB once the lna and the sign stage were matched to each other and no
+  longer each to 100 ohm (see the entry on the model's front-end noise).
+
+Range blamed on the drawn capacitance
+  Cause: the range shortfall of the extracted load was put down to the drawn bank's fixed
+  capacitance. A what-if on the model at ss_hot and tt, with 20 fF less fixed capacitance on
+  each tank node and the inductance searched again from 40 to 61 pH, changed the range by
+  -0.6 and -0.7 degrees. The equalizer sweep (`make equalizer`, doc/equalizer.rst) shows what
+  sets it: from 10 to 4 ohm the range at ss_hot rises from 160.6 to 172.0 degrees on the
+  extracted load, because the resonant load comes nearer to 50 ohm. The drop from the
+  schematic to the extraction is most likely the drawn bank's lower conductance under the
+  kit's post-layout flag (pre_layout=0), but no run has separated it from the capacitance, so
+  that part is a guess.
+  Fix: none reaches 180 degrees at ss_hot. At 4 ohm the loss swing between 50 ohm ports is
+  5.54 dB at ss_hot, the model's flatness 2.95 dB at ff_cold and its RMS gain error 1.31 dB at
+  ss_hot, against 1.85 dB and 1.14 dB at 10 ohm. At 12 ohm the range at tt is 167.3 degrees,
+  which leaves a gap of the 64 codes wider than 11.25 degrees at tt. The equalizer stays at
+  10 ohm, chosen for flatness, rms_gain and s21 first, and the range rows are recorded as out
+  of reach with the four records of the first layout, the low-capacitance layout, the
+  inductance sweep and the equalizer sweep.
+
+State phase errors split across the wrap
+  Cause: the RMS phase error wrapped each state's error to plus or minus 180 degrees and then
+  removed the plain mean. When the chain's phase put the common offset near 180 degrees, the
+  errors split into two groups near +180 and -180 and the RMS error read about 180 degrees.
+  A retuned chain read 167.8 degrees for the band's RMS phase error at ss_hot this way.
+  Fix: the circular mean is removed first and the plain mean after it, and a unit test holds
+  offsets of 179.5, -179.5, 180 and 90 degrees to the same answer.
+
