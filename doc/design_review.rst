@@ -232,48 +232,9 @@ simulating it alone at the kit's corners. The findings and their fixes are below
        a slope that changes sign across resonance, so the active stages have about 0.2 dB left.
      - The active stages staggered and flattened over the band, three recorded attempts. The
        active chain varies by 0.60 to 1.23 dB over the corners, and the channel meets 3 dB at
-       tt, ss_hot and ss_cold but reads 3.91 dB at ff_cold, where the row stays in
-       signoff/pending.
+       tt, ss_hot and ss_cold but read 3.91 dB at ff_cold, where the row stayed open until the
+       fix of DR26.
      - The flatness row, and each stage's gain at 57, 60 and 64 GHz printed by its block bench.
-   * - DR28
-     - serious
-     - The stability row reads 1.0001 at every corner, which is the 1 GHz point, where the
-       channel is an open behind its dc blocks and mu tends to 1. The figure says nothing of the
-       margin where the channel has gain.
-     - The stability bench also prints the lowest mu of both modes and every code at the 21 to
-       449 GHz points of its sweep, with its frequency, and a row of the project's own holds it
-       to 1. At ff_cold it reads 1.071 at 21 GHz, still on the skirt of the dc blocks, and the
-       lowest above 100 GHz is 1.165 at 449 GHz.
-     - The stability_above_20 row, and unit tests on a through of known mu with lower points at
-       9 and 453 GHz, outside the window, and with a garbled or missing code.
-   * - DR29
-     - serious
-     - The kick bench integrated with second-order gear at 0.2 ps, which damps a 300 GHz ring by
-       about 8e-9 over 1 ns, so its ratio of 2.9e-8 proved nothing, and only code 0 was kicked,
-       so the quad at sign 1 was never tried. A series resonator at 300 GHz with a decay time of
-       400 ps read 8.7e-10 under those settings, against 0.053 over the same windows with
-       trapezoidal integration.
-     - Trapezoidal integration at a step of 0.05 ps over 400 ps, with the early window from 0 to
-       200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each in an ngspice run
-       of its own from its own operating point, and the worse taken. A ring with a decay time
-       above about 55 ps (a Q of about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the
-       ratio is 2.4e-6 at code 0 and 3.2e-5 at code 63, and at tt 3.3e-6 and 4.3e-5.
-     - The kick row, and tests that run the bench's own kick source, transient and measurement on
-       300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
-       10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.
-   * - DR30
-     - serious
-     - The model's block decks gave the lna, the sign stage and the buffer a bias instance each,
-       and ``make array`` drew the stage terms independently. In the channel one bias sets every
-       stage current, so a bias draw moves the three stages together, and the array's spread
-       and gain loss rested on a correlation that was never drawn.
-     - One block deck hangs the three stages from one bias and reads each stage through a
-       floating 100 ohm port pair, six ports in all. At tt its stage S21 agrees with the
-       four-port mixed-mode reading within 0.003 dB and 0.008 degrees, and the model row reads
-       0.024 degrees either way. The draws take the stage gains and phases as one multivariate
-       normal with their covariance over the mismatch samples.
-     - ``make array``, whose spread summary gives the drawn correlations and the model's
-       spread beside that of the 20 transistor samples, and the unit tests of the draws.
 
 Cases from the second review of the plan
 ----------------------------------------
@@ -314,11 +275,12 @@ Cases from the second review of the plan
      - The bias bench prints each mirror current, and every channel bench prints the stage
        currents at every corner.
 
-Review of the commands
-----------------------
+Review of the drawn loads, the model and the array
+--------------------------------------------------
 
-Every make target was run on a fresh clone, and its output was compared with the README and the
-datasheet.
+The channel with the extracted rload was reviewed by reading its netlists, benches and model,
+by runs at one corner at a time, by what-ifs on the model that the model bench builds at each
+corner, and by trying every make target on a fresh clone as a user would.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +291,73 @@ datasheet.
      - Failing case
      - Fix
      - Covered by
+   * - DR26
+     - serious
+     - Flatness was tried with a flat active chain, but the rtps tilts from -0.6 dB (code 9) to
+       +2.5 dB (code 27) over 57 to 64 GHz, and the chain's tilt moved from -1.5 dB at ss_hot to
+       +1.1 dB at ff_cold, so every failing state at ff_cold was an rtps code of 23 to 31 rising
+       towards 64 GHz (3.91 dB). The lna moved most, half with the cap_cmim corner and half
+       with the HBT corner.
+     - The lna collector is tuned through the sign stage's 290 pH base inductor behind a plain
+       dc block, in place of a 19 fF series cap that moved the interstage resonance with the
+       cap corner, and the sign and buffer loads set a chain that falls over the band. The
+       chain tilts -2.31, -1.67, -2.10 and -0.62 dB at ss_hot, tt, ss_cold and ff_cold, and the
+       flatness is 1.84, 1.66, 1.64 and 1.90 dB (three recorded attempts in the design
+       failures).
+     - The flatness row at every corner; the lna, sign and buffer benches print their own tilt
+       with the next stage's load, and the band bench prints the active chain's tilt from its
+       chain deck.
+   * - DR27
+     - serious
+     - The cause given for the range shortfall was the drawn bank's fixed capacitance, but the
+       range is set by how near the resonant load comes to 50 ohm. With 20 fF less on each tank
+       node and the inductance searched again, the model's range moves by -0.6 degrees at
+       ss_hot, while the equalizer from 10 to 4 ohm takes it from 160.6 to 172.0 degrees.
+     - The cause is corrected in signoff/pending and the documents. ``make equalizer`` sweeps
+       the equalizer from 4 to 12 ohm at every corner. 10 ohm is kept for flatness, rms_gain
+       and s21, and the range rows are recorded as out of reach with four records. The widest
+       gap of the 64 codes is printed at every corner.
+     - The equalizer record (doc/equalizer.rst), the out_of_reach lists of the range rows, and
+       the gap_corners row, a stretch row that prints the widest gap at every corner.
+   * - DR28
+     - serious
+     - The stability row reads 1.0001 at every corner, which is the 1 GHz point, where the
+       channel is an open behind its dc blocks and mu tends to 1. The figure says nothing of the
+       margin where the channel has gain.
+     - The stability bench also prints the lowest mu of both modes and every code at the 21 to
+       449 GHz points of its sweep, with its frequency, and a row of the project's own holds it
+       to 1. At ff_cold it reads 1.071 at 21 GHz, still on the skirt of the dc blocks, and the
+       lowest above 100 GHz is 1.165 at 449 GHz.
+     - The stability_above_20 row, and unit tests on a through of known mu with lower points at
+       9 and 453 GHz, outside the window, and with a garbled or missing code.
+   * - DR29
+     - serious
+     - The kick bench integrated with second-order gear at 0.2 ps, which damps a 300 GHz ring by
+       about 8e-9 over 1 ns, so its ratio of 2.9e-8 proved nothing, and only code 0 was kicked,
+       so the quad at sign 1 was never tried. A series resonator at 300 GHz with a decay time of
+       400 ps read 8.7e-10 under those settings, against 0.053 over the same windows with
+       trapezoidal integration.
+     - Trapezoidal integration at a step of 0.05 ps over 400 ps, with the early window from 0 to
+       200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each in an ngspice run
+       of its own from its own operating point, and the worse taken. A ring with a decay time
+       above about 55 ps (a Q of about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the
+       ratio is 2.4e-6 at code 0 and 3.2e-5 at code 63, and at tt 3.3e-6 and 4.3e-5.
+     - The kick row, and tests that run the bench's own kick source, transient and measurement on
+       300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
+       10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.
+   * - DR30
+     - serious
+     - The model's block decks gave the lna, the sign stage and the buffer a bias instance each,
+       and ``make array`` drew the stage terms independently. In the channel one bias sets every
+       stage current, so a bias draw moves the three stages together, and the array's spread
+       and gain loss rested on a correlation that was never drawn.
+     - One block deck hangs the three stages from one bias and reads each stage through a
+       floating 100 ohm port pair, six ports in all. At tt its stage S21 agrees with the
+       four-port mixed-mode reading within 0.003 dB and 0.008 degrees, and the model row reads
+       0.024 degrees either way. The draws take the stage gains and phases as one multivariate
+       normal with their covariance over the mismatch samples.
+     - ``make array``, whose spread summary gives the drawn correlations and the model's
+       spread beside that of the 20 transistor samples, and the unit tests of the draws.
    * - DR31
      - minor
      - ``make touchstone`` took the stability bench's sweep (1 to 453 GHz in 4 GHz steps), so no
