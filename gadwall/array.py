@@ -262,7 +262,9 @@ def write_summary(path, frequency, per_frequency, band, source, draws):
         "",
         f"Four elements at half a wavelength at 60 GHz are steered from {ANGLES_DEG[0]:g} to "
         f"{ANGLES_DEG[-1]:g} deg in 1 deg steps with the 60 GHz states, over {draws} "
-        f"draw{'s' if draws != 1 else ''}. The pointing error is taken as a magnitude. The gain "
+        f"draw{'s' if draws != 1 else ''}. The table takes the pointing error as a magnitude, and "
+        "the pointing plot shows it signed, as the draw of largest magnitude and the mean over "
+        "the draws at each angle. The gain "
         "loss is against ideal elements of the same total power, so it counts the phase errors "
         "and the gain differences between the four elements, and leaves out the state-to-state "
         "gain error as a change of the array's gain with the steering angle (the RMS gain error "
@@ -325,7 +327,7 @@ def run(npz, folder):
     per_frequency, band = summarize(errors, losses)
     write_summary(folder / "array.md", frequency, per_frequency, band, source, len(responses))
     plot(folder / "pointing.png", ANGLES_DEG, frequency, figures["pointing_worst_deg"],
-         figures["pointing_mean_deg"], "Pointing error (deg)", source)
+         figures["pointing_mean_deg"], "Pointing error, signed (deg)", source)
     plot(folder / "loss.png", ANGLES_DEG, frequency, figures["loss_worst_db"],
          figures["loss_mean_db"], "Gain loss (dB)", source)
     return band
