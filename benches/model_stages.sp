@@ -1,4 +1,4 @@
-model block runs, lna, sign stage at each sign and buffer from one bias
+model block runs, lna, sign stage at each sign, the two together and buffer from one bias
 .param sign_level=0
 
 vdd vdd 0 dc {vdd}
@@ -25,6 +25,28 @@ xwire_sign_n sign_out_n 0 cparasitic c=4f
 xbuffer buf_in_p buf_in_n buf_out_p buf_out_n vb_buf vcas vdd 0 buffer
 xwire_buf_p buf_in_p 0 cparasitic c=4f
 xwire_buf_n buf_in_n 0 cparasitic c=4f
+
+* lna driving the sign stage for the noise, as in the channel
+* the lna output is matched to the sign input and not to 100 ohm, so the two are measured together
+xlna_pair pair_in_p pair_in_n pair_p pair_n vb_lna_pair vcas vdd 0 lna
+xwire_pair_p pair_p 0 cparasitic c=4f
+xwire_pair_n pair_n 0 cparasitic c=4f
+xsign_pair pair_p pair_n pair_out_p pair_out_n vb_sign_pair qb_p qb_n vdd 0 sign
+xwire_pair_out_p pair_out_p 0 cparasitic c=4f
+xwire_pair_out_n pair_out_n 0 cparasitic c=4f
+* the pair's base current would load the shared bias and move the sign stage's gain by 0.03 db,
+* so the pair's bias is switched off through 1g for the s-parameter runs and on through 1m for the noise
+rswitch_lna vb_lna vb_lna_pair 1g noisy=0
+rswitch_sign vb_sign vb_sign_pair 1g noisy=0
+
+* noiseless 100 ohm source and load, plain resistors to stay clear of the port limit
+vpair pair_drive 0 dc 0 ac 1
+epair_p pair_source_p 0 pair_drive 0 0.5
+epair_n pair_source_n 0 pair_drive 0 -0.5
+rpair_source_p pair_source_p pair_in_p 50 noisy=0
+rpair_source_n pair_source_n pair_in_n 50 noisy=0
+rpair_load_p pair_out_p 0 50 noisy=0
+rpair_load_n pair_out_n 0 50 noisy=0
 
 * one floating 100 ohm port across each pair, six in all
 * ngspice 45 never returns from .sp with ten ports or more, and single-ended ports would need twelve
@@ -53,11 +75,12 @@ wrdata stage_lna.txt s_1_1 s_1_2 s_2_1 s_2_2
 wrdata stage_sign0.txt s_3_3 s_3_4 s_4_3 s_4_4
 wrdata stage_buffer.txt s_5_5 s_5_6 s_6_5 s_6_6
 
-* noise at 60 ghz, the port resistances are noiseless and the input port is the source
-noise v(lna_out_p, lna_out_n) v1 lin 1 60e9 60e9
-wrdata noise_lna.txt inoise_spectrum
-noise v(sign_out_p, sign_out_n) v3 lin 1 60e9 60e9
-wrdata noise_sign0.txt inoise_spectrum
+* noise at 60 ghz, every source and load resistance noiseless
+alter rswitch_lna 1m
+alter rswitch_sign 1m
+op
+noise v(pair_out_p, pair_out_n) vpair lin 1 60e9 60e9
+wrdata noise_lna_sign0.txt inoise_spectrum
 noise v(buf_out_p, buf_out_n) v5 lin 1 60e9 60e9
 wrdata noise_buffer.txt inoise_spectrum
 
@@ -66,7 +89,10 @@ reset
 op
 sp lin 8 57e9 64e9
 wrdata stage_sign1.txt s_3_3 s_3_4 s_4_3 s_4_4
-noise v(sign_out_p, sign_out_n) v3 lin 1 60e9 60e9
-wrdata noise_sign1.txt inoise_spectrum
+alter rswitch_lna 1m
+alter rswitch_sign 1m
+op
+noise v(pair_out_p, pair_out_n) vpair lin 1 60e9 60e9
+wrdata noise_lna_sign1.txt inoise_spectrum
 .endc
 .end

@@ -31,6 +31,8 @@ RLOAD = ROOT / "circuit" / "rload.spice"
 # bank runs of benches/model_bank.sp: no bit, each bit alone, every bit
 BANK_CODES = (0, 1, 2, 4, 8, 16, 31)
 STAGES = ("lna", "sign0", "sign1", "buffer")
+# noise runs: the lna driving the sign stage at each sign, and the buffer
+NOISE_STAGES = ("lna_sign0", "lna_sign1", "buffer")
 
 
 # netlist values
@@ -169,9 +171,8 @@ class Load:
 
 @dataclass
 class Stage:
-    """Differential two-port of an active stage, and its noise factor at 60 GHz."""
+    """Differential two-port of an active stage."""
     s: np.ndarray                # (points, 2, 2), 100 ohm
-    noise_factor: float
 
 
 @dataclass
@@ -181,6 +182,7 @@ class Channel:
     dc_block: np.ndarray         # series impedance per half
     loads: tuple                 # thru and cpl loads
     stages: dict                 # lna, sign0, sign1, buffer
+    noise_factors: dict          # at 60 GHz, of each of NOISE_STAGES
     unit: tuple                  # lone unit varactor admittance, c_max and c_min
     temperature: float           # kelvin
     draws: dict = field(default_factory=dict)
@@ -214,16 +216,20 @@ class Channel:
         return self.response(code)[:, 1, 0]
 
     def noise_factor(self, code):
-        """Friis over lna, sign stage, rtps and buffer at 60 GHz, the rtps at its own temperature."""
+        """Friis at 60 GHz over the lna and sign stage together, the rtps at its own temperature
+        and the buffer.
+
+        The lna output is matched to the sign input rather than to the reference impedance, so
+        the two count as one stage with the gain of their cascade. The rtps and buffer are matched.
+        """
         sign, rtps_code = split(code)
         index = centre_index(self.frequency)
-        names = ("lna", f"sign{sign}", "buffer")
-        gains = [abs(self.stage(name)[index, 1, 0]) ** 2 for name in names]
-        factors = [self.stages[name].noise_factor for name in names]
+        front_gain = abs(cascade(self.stage("lna"), self.stage(f"sign{sign}"))[index, 1, 0]) ** 2
         rtps_gain = abs(self.rtps(rtps_code)[index, 1, 0]) ** 2
         rtps_factor = 1 + (1 / rtps_gain - 1) * self.temperature / T0
-        return friis([factors[0], factors[1], rtps_factor, factors[2]],
-                     [gains[0], gains[1], rtps_gain, gains[2]])
+        buffer_gain = abs(self.stage("buffer")[index, 1, 0]) ** 2
+        factors = [self.noise_factors[f"lna_sign{sign}"], rtps_factor, self.noise_factors["buffer"]]
+        return friis(factors, [front_gain, rtps_gain, buffer_gain])
 
 
 def friis(factors, gains):
@@ -431,7 +437,8 @@ def channel_from_runs(folder, temperature_c):
         frequency, s = stage_two_port(folder / f"stage_{name}.txt")
         if not np.array_equal(frequency, load.frequency):
             raise MeasurementError(f"{folder}: stage_{name}.txt differs in frequency from the bank")
-        stages[name] = Stage(s, noise_factor(folder / f"noise_{name}.txt"))
+        stages[name] = Stage(s)
+    noise_factors = {name: noise_factor(folder / f"noise_{name}.txt") for name in NOISE_STAGES}
     # a cap_cmim in series on each half, from the pair's s21
     frequency, block = differential(folder / "dc_block.txt")
     if not np.array_equal(frequency, load.frequency):
@@ -439,8 +446,8 @@ def channel_from_runs(folder, temperature_c):
     dc_block = Z_DIFF * (1 / block[:, 1, 0] - 1)
     hybrid = coupled_line_hybrid(load.frequency, **hybrid_parameters())
     unit = unit_from_runs(folder, load.frequency)
-    return Channel(load.frequency, hybrid, dc_block, (load, replace(load)), stages, unit,
-                   temperature_c + 273.15), banks
+    return Channel(load.frequency, hybrid, dc_block, (load, replace(load)), stages, noise_factors,
+                   unit, temperature_c + 273.15), banks
 
 
 # figures
@@ -492,8 +499,8 @@ def save(channel, path):
         "load": {"empty": _pack(load.empty), "steps": _pack(load.steps), "units": load.units.tolist(),
                  "series": _pack(load.series), "rf_shunt": _pack(load.rf_shunt),
                  "inductance": load.inductance, "q": load.q, "q_frequency": load.q_frequency},
-        "stages": {name: {"s": _pack(stage.s), "noise_factor": stage.noise_factor}
-                   for name, stage in channel.stages.items()},
+        "stages": {name: {"s": _pack(stage.s)} for name, stage in channel.stages.items()},
+        "noise_factors": {name: float(channel.noise_factors[name]) for name in NOISE_STAGES},
     }
     Path(path).write_text(json.dumps(data))
 
@@ -506,10 +513,10 @@ def load_saved(path):
         load = Load(frequency, _unpack(parts["empty"]), _unpack(parts["steps"]),
                     np.asarray(parts["units"]), _unpack(parts["series"]), _unpack(parts["rf_shunt"]),
                     float(parts["inductance"]), float(parts["q"]), float(parts["q_frequency"]))
-        stages = {name: Stage(_unpack(data["stages"][name]["s"]),
-                              float(data["stages"][name]["noise_factor"])) for name in STAGES}
+        stages = {name: Stage(_unpack(data["stages"][name]["s"])) for name in STAGES}
+        noise_factors = {name: float(data["noise_factors"][name]) for name in NOISE_STAGES}
         channel = Channel(frequency, _unpack(data["hybrid"]), _unpack(data["dc_block"]),
-                          (load, replace(load)), stages,
+                          (load, replace(load)), stages, noise_factors,
                           (_unpack(data["unit"][0]), _unpack(data["unit"][1])),
                           float(data["temperature"]))
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -519,4 +526,6 @@ def load_saved(path):
               all(stage.s.shape == (points, 2, 2) for stage in stages.values())]
     if not all(shapes):
         raise MeasurementError(f"{path}: the saved model's arrays do not match its frequencies")
+    if not all(np.isfinite(factor) and factor >= 1 for factor in noise_factors.values()):
+        raise MeasurementError(f"{path}: a saved noise factor is below 1 or not finite")
     return channel

@@ -1,3 +1,4 @@
+import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -29,18 +30,19 @@ def plain_load(tank, frequency=FREQUENCY, steps=None):
     return replace(load, empty=tank - load.inductor())
 
 
-def through_stage(gain_db=0.0, phase_deg=0.0, factor=1.0):
+def through_stage(gain_db=0.0, phase_deg=0.0):
     s = np.zeros((len(FREQUENCY), 2, 2), complex)
     s[:, 1, 0] = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
-    return model.Stage(s, factor)
+    return model.Stage(s)
 
 
-def plain_channel(tank, stages=None):
+def plain_channel(tank, stages=None, noise_factors=None):
     load = plain_load(tank)
     stages = stages or {name: through_stage() for name in model.STAGES}
+    noise_factors = noise_factors or {name: 1.0 for name in model.NOISE_STAGES}
     unit = (np.full(3, 1j), np.full(3, 0.5j))
     return model.Channel(FREQUENCY, ideal_hybrid(), np.zeros(3, complex), (load, replace(load)),
-                         stages, unit, 300.0)
+                         stages, noise_factors, unit, 300.0)
 
 
 def test_ideal_loads_give_the_textbook_rtps_phase():
@@ -129,6 +131,8 @@ def test_channel_cascades_stage_gains_and_phases():
 
 
 def test_friis_weights_each_stage_by_the_gain_ahead_of_it():
+    assert model.friis([2.0, 5.0], [10.0, 3.0]) == pytest.approx(2.4)
+    assert model.friis([5.0, 2.0], [3.0, 10.0]) == pytest.approx(5.0 + 1.0 / 3)
     assert model.friis([2.0, 4.0, 11.0], [10.0, 5.0, 1.0]) == pytest.approx(2.0 + 3.0 / 10 + 10.0 / 50)
     assert model.friis([4.0, 2.0, 11.0], [5.0, 10.0, 1.0]) == pytest.approx(4.0 + 1.0 / 5 + 10.0 / 50)
     with pytest.raises(ValueError):
@@ -136,12 +140,34 @@ def test_friis_weights_each_stage_by_the_gain_ahead_of_it():
 
 
 def test_noise_of_a_lossy_rtps_counts_at_its_own_temperature():
-    stages = {name: through_stage(10, 0, 2.0) for name in model.STAGES}
-    channel = plain_channel(np.full(3, 0.04 + 0j), stages)
+    stages = {name: through_stage(10, 0) for name in model.STAGES}
+    channel = plain_channel(np.full(3, 0.04 + 0j), stages, {name: 2.0 for name in model.NOISE_STAGES})
     rtps_gain = 1 / 9
     rtps_factor = 1 + (9 - 1) * 300.0 / 290.0
-    expected = 2.0 + 1.0 / 10 + (rtps_factor - 1) / 100 + 1.0 / (100 * rtps_gain)
+    expected = 2.0 + (rtps_factor - 1) / 100 + 1.0 / (100 * rtps_gain)
     assert channel.noise_factor(0) == pytest.approx(expected, rel=1e-9)
+
+
+def mismatched_stages():
+    """An lna with an output reflection of 0.5 into a sign stage with an input reflection of 0.5,
+    so that the pair's gain is 4/3 of the product of their insertion gains."""
+    stages = {"lna": through_stage(20), "sign0": through_stage(0), "sign1": through_stage(6, 180),
+              "buffer": through_stage(10)}
+    stages["lna"].s[:, 1, 1] = 0.5
+    for name in ("sign0", "sign1"):
+        stages[name].s[:, 0, 0] = 0.5
+    return stages
+
+
+def test_noise_takes_the_pair_at_its_own_sign_with_the_gain_of_its_cascade():
+    # the rtps is lossless at a pure reactance, so it adds nothing and its gain is 1
+    for first, second in ((2.0, 3.0), (3.0, 2.0)):
+        factors = {"lna_sign0": first, "lna_sign1": second, "buffer": 5.0}
+        channel = plain_channel(np.full(3, 1 / (1j * 40.0)), mismatched_stages(), factors)
+        gain_zero = 100 * (4 / 3) ** 2
+        gain_one = 100 * 10 ** 0.6 * (4 / 3) ** 2
+        assert channel.noise_factor(0) == pytest.approx(first + 4.0 / gain_zero, rel=1e-9)
+        assert channel.noise_factor(32) == pytest.approx(second + 4.0 / gain_one, rel=1e-9)
 
 
 def test_draws_repeat_with_their_seed_and_vanish_with_no_spread():
@@ -165,11 +191,28 @@ def test_spread_needs_three_samples():
 
 
 def test_saved_model_reads_back(tmp_path):
-    channel = plain_channel(np.full(3, 0.01 + 1 / (1j * 40.0)))
+    factors = {"lna_sign0": 1.8, "lna_sign1": 2.3, "buffer": 2.0}
+    channel = plain_channel(np.full(3, 0.01 + 1 / (1j * 40.0)), mismatched_stages(), factors)
     model.save(channel, tmp_path / "model.json")
     again = model.load_saved(tmp_path / "model.json")
+    assert again.noise_factors == pytest.approx(factors)
     for code in (0, 17, 45):
         assert again.s21(code) == pytest.approx(channel.s21(code))
+        assert again.noise_factor(code) == pytest.approx(channel.noise_factor(code), rel=1e-12)
+    assert again.noise_factor(45) > again.noise_factor(13)
+
+
+@pytest.mark.parametrize("value", [None, 0.5, "nan", "high"])
+def test_a_saved_model_with_a_bad_noise_factor_fails(tmp_path, value):
+    model.save(plain_channel(np.full(3, 1 / (1j * 40.0))), tmp_path / "model.json")
+    data = json.loads((tmp_path / "model.json").read_text())
+    if value is None:
+        del data["noise_factors"]["lna_sign1"]
+    else:
+        data["noise_factors"]["lna_sign1"] = value
+    (tmp_path / "model.json").write_text(json.dumps(data))
+    with pytest.raises(MeasurementError):
+        model.load_saved(tmp_path / "model.json")
 
 
 def test_garbled_or_missing_model_fails(tmp_path):
@@ -195,7 +238,7 @@ def write_block_runs(folder):
         (folder / f"{name}.txt").write_text(wrdata_text(s))
     for name in model.STAGES:
         (folder / f"stage_{name}.txt").write_text(wrdata_text(np.array([[0, 1], [1, 0]], complex)))
-    for name in model.STAGES:
+    for name in model.NOISE_STAGES:
         (folder / f"noise_{name}.txt").write_text(" 6.000000e+10  1.000000e-09\n")
     unit = "\n".join(f"{frequency:.6e} 1e-4 1e-3" for frequency in np.linspace(57e9, 64e9, 8)) + "\n"
     (folder / "unit_on.txt").write_text(unit)
@@ -208,10 +251,12 @@ def test_complete_block_runs_build_a_model(tmp_path):
     assert set(banks) == set(model.BANK_CODES)
     assert channel.temperature == pytest.approx(300.15)
     assert np.all(np.isfinite(channel.s21(0)))
+    # 1 nV/sqrt(Hz) against the 1.28 nV/sqrt(Hz) of 100 ohm at 290 K
+    assert channel.noise_factors["lna_sign1"] == pytest.approx(1 + 1e-18 / (4 * 1.380649e-23 * 290 * 100))
 
 
-@pytest.mark.parametrize("name", ["stage_lna.txt", "bank_16.txt", "noise_sign1.txt", "unit_off.txt",
-                                  "dc_block.txt"])
+@pytest.mark.parametrize("name", ["stage_lna.txt", "bank_16.txt", "noise_lna_sign1.txt",
+                                  "noise_buffer.txt", "unit_off.txt", "dc_block.txt"])
 def test_a_missing_block_result_fails(tmp_path, name):
     write_block_runs(tmp_path)
     (tmp_path / name).unlink()
@@ -229,7 +274,17 @@ def test_a_garbled_block_result_fails(tmp_path):
 
 def test_noise_away_from_60_ghz_fails(tmp_path):
     write_block_runs(tmp_path)
-    (tmp_path / "noise_lna.txt").write_text(" 5.900000e+10  1.000000e-09\n")
+    (tmp_path / "noise_lna_sign0.txt").write_text(" 5.900000e+10  1.000000e-09\n")
+    with pytest.raises(MeasurementError):
+        model.channel_from_runs(tmp_path, 27.0)
+
+
+@pytest.mark.parametrize("text", ["", " 6.000000e+10\n", " 6.000000e+10  1.0e-09  2.0e-09\n",
+                                  " 6.000000e+10  noise\n", " 6.000000e+10  -1.0e-09\n",
+                                  " 6.000000e+10  1.0e-09\n 6.100000e+10  1.0e-09\n"])
+def test_a_garbled_noise_result_fails(tmp_path, text):
+    write_block_runs(tmp_path)
+    (tmp_path / "noise_lna_sign1.txt").write_text(text)
     with pytest.raises(MeasurementError):
         model.channel_from_runs(tmp_path, 27.0)
 
