@@ -264,6 +264,22 @@ Sign states drawn apart
   of sign 1 against sign 0, each sized from the same block runs. The model then spans 2.46 to
   2.89 degrees over 400 draws.
 
+Model noise taken from stages matched to 100 ohm
+  Cause: the model took each stage's noise factor from a .noise run with a 100 ohm source and
+  combined the stages by Friis over their insertion gains. Once the lna collector was tuned
+  through the sign stage's base inductor, the lna output and the sign input were matched to
+  each other and no longer to 100 ohm, so neither run saw the impedances of the channel. The
+  model's worst noise figure read 8.17 dB against the channel's 5.92 dB at ss_hot, and 4.51
+  against 3.60 dB at tt.
+  Fix: the model block deck hangs a copy of the lna driving the sign stage, with the wire
+  between them, from the shared bias, and takes the noise of the two together at each sign
+  from a noiseless 100 ohm source into a noiseless 100 ohm load. The pair is the first stage
+  of Friis, with the gain of the cascade of the two stages' S-parameters, followed by the
+  rtps and the buffer. The copy's bias is switched off through 1 Gohm for the S-parameter runs
+  because its base current would move the sign stage's gain by 0.03 dB at tt. The model's
+  worst noise figure now reads 5.94 against 5.92 dB at ss_hot and 3.60 against 3.60 dB at tt,
+  and agrees within 0.03 dB at ss_cold and ff_cold too.
+
 Kick bench blind to a ring
   Cause: the kick bench integrated with second-order gear at a 0.2 ps step, which damps a
   300 GHz ring numerically by about 8e-9 over 1 ns. A series resonator at 300 GHz between the
