@@ -28,16 +28,16 @@ xwire_buf_n buf_in_n 0 cparasitic c=4f
 
 * lna driving the sign stage for the noise, as in the channel
 * the lna output is matched to the sign input and not to 100 ohm, so the two are measured together
-xlna_pair pair_in_p pair_in_n pair_p pair_n vb_lna_pair vcas vdd 0 lna
+* the pair has its own bias and driver, so that its base currents leave the shared bias alone
+iref_pair 0 iref_pair dc 100u
+xbias_pair iref_pair vdd 0 vb_lna_pair vb_sign_pair vb_buf_pair vcas_pair itail_pair bias
+xdrv_pair sign vdd vdd_drv 0 itail_pair qb_p_pair qb_n_pair signdrv
+xlna_pair pair_in_p pair_in_n pair_p pair_n vb_lna_pair vcas_pair vdd 0 lna
 xwire_pair_p pair_p 0 cparasitic c=4f
 xwire_pair_n pair_n 0 cparasitic c=4f
-xsign_pair pair_p pair_n pair_out_p pair_out_n vb_sign_pair qb_p qb_n vdd 0 sign
+xsign_pair pair_p pair_n pair_out_p pair_out_n vb_sign_pair qb_p_pair qb_n_pair vdd 0 sign
 xwire_pair_out_p pair_out_p 0 cparasitic c=4f
 xwire_pair_out_n pair_out_n 0 cparasitic c=4f
-* the pair's base current would load the shared bias and move the sign stage's gain by 0.03 db,
-* so the pair's bias is switched off through 1g for the s-parameter runs and on through 1m for the noise
-rswitch_lna vb_lna vb_lna_pair 1g noisy=0
-rswitch_sign vb_sign vb_sign_pair 1g noisy=0
 
 * noiseless 100 ohm source and load, plain resistors to stay clear of the port limit
 vpair pair_drive 0 dc 0 ac 1
@@ -76,9 +76,6 @@ wrdata stage_sign0.txt s_3_3 s_3_4 s_4_3 s_4_4
 wrdata stage_buffer.txt s_5_5 s_5_6 s_6_5 s_6_6
 
 * noise at 60 ghz, every source and load resistance noiseless
-alter rswitch_lna 1m
-alter rswitch_sign 1m
-op
 noise v(pair_out_p, pair_out_n) vpair lin 1 60e9 60e9
 wrdata noise_lna_sign0.txt inoise_spectrum
 noise v(buf_out_p, buf_out_n) v5 lin 1 60e9 60e9
@@ -89,9 +86,6 @@ reset
 op
 sp lin 8 57e9 64e9
 wrdata stage_sign1.txt s_3_3 s_3_4 s_4_3 s_4_4
-alter rswitch_lna 1m
-alter rswitch_sign 1m
-op
 noise v(pair_out_p, pair_out_n) vpair lin 1 60e9 60e9
 wrdata noise_lna_sign1.txt inoise_spectrum
 .endc

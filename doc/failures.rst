@@ -269,14 +269,14 @@ Model noise taken from stages matched to 100 ohm
   each other and no longer to 100 ohm, so neither run saw the impedances of the channel. The
   model's worst noise figure read 8.17 dB against the channel's 5.92 dB at ss_hot, and 4.51
   against 3.60 dB at tt.
-  Fix: the model block deck hangs a copy of the lna driving the sign stage, with the wire
-  between them, from the shared bias, and takes the noise of the two together at each sign
-  from a noiseless 100 ohm source into a noiseless 100 ohm load. The pair is the first stage
-  of Friis, with the gain of the cascade of the two stages' S-parameters, followed by the
-  rtps and the buffer. The copy's bias is switched off through 1 Gohm for the S-parameter runs
-  because its base current would move the sign stage's gain by 0.03 dB at tt. The model's
-  worst noise figure now reads 5.94 against 5.92 dB at ss_hot and 3.60 against 3.60 dB at tt,
-  and agrees within 0.03 dB at ss_cold and ff_cold too.
+  Fix: the model block deck adds a copy of the lna driving the sign stage, with the wire
+  between them, and takes the noise of the two together at each sign from a noiseless 100 ohm
+  source into a noiseless 100 ohm load. The copy has a bias and a driver of its own, because
+  its base currents on the shared bias moved the sign stage's gain by 0.03 dB at tt. The pair
+  is the first stage of Friis, with the gain of the cascade of the two stages' S-parameters,
+  followed by the rtps and the buffer. The model's worst noise figure now reads 5.92 against
+  5.92 dB at ss_hot, 3.60 against 3.60 dB at tt, 3.68 against 3.68 dB at ss_cold and 2.29
+  against 2.30 dB at ff_cold.
 
 Kick bench blind to a ring
   Cause: the kick bench integrated with second-order gear at a 0.2 ps step, which damps a
