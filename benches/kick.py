@@ -3,9 +3,7 @@
 signoff runs this as a command bench in $SIGNOFF_DIR, once for each corner and sample.
 """
 
-import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,11 +14,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import warm  # noqa: E402
 from gadwall import MeasurementError  # noqa: E402
+from gadwall.logs import PRINTED, printed_figure  # noqa: E402
 
 BENCH = ROOT / "benches" / "kick.sp"
 CODES = (0, 63)
 RING = ("ring_ratio", "kick_peak_mv")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
 # ngspice takes a transient's operating point from a source's dc value and only notes it, so a
 # code set in the pwl alone is kicked while the code pins are still switching
 STALE_START = "dc value used for op instead of transient time=0 value"
@@ -48,19 +46,9 @@ def kick_figures(text, code):
     """The ring ratio and early peak of one code's log."""
     if STALE_START in text:
         raise MeasurementError(f"code {code}: the transient started from another code")
-    printed = FIGURE.findall(text)
-    figures = {}
-    for name in RING:
-        values = [value for found, value in printed if found == name]
-        if len(values) != 1:
-            raise MeasurementError(f"code {code}: {name} printed {len(values)} times")
-        try:
-            value = float(values[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value) or value < 0:
-            raise MeasurementError(f"code {code}: {name} = {values[0]} is not a figure")
-        figures[name] = value
+    figures = {name: printed_figure(text, name, f"code {code}") for name in RING}
+    if min(figures.values()) < 0:
+        raise MeasurementError(f"code {code}: a negative ring figure")
     if figures["kick_peak_mv"] == 0:
         raise MeasurementError(f"code {code}: no early peak")
     return figures
@@ -68,7 +56,7 @@ def kick_figures(text, code):
 
 def report(logs):
     """The bench's figures from the log of each code, the operating point's from code 0."""
-    lines = [f"{name} = {value}" for name, value in FIGURE.findall(logs[CODES[0]])
+    lines = [f"{name} = {value}" for name, value in PRINTED.findall(logs[CODES[0]])
              if name not in RING]
     kicks = {code: kick_figures(logs[code], code) for code in CODES}
     for code in CODES:

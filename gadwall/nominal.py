@@ -5,14 +5,11 @@ run (its command.log). The rms_phase row runs on mismatch samples only, so a run
 samples leaves it out of the table.
 """
 
-import math
-import re
 import sys
 from pathlib import Path
 
 from . import MeasurementError, corners
-
-FIGURE = re.compile(r"^rms_phase_deg = (\S+)$", re.M)
+from .logs import printed_figure
 
 
 def rms_phase(folder):
@@ -24,16 +21,7 @@ def rms_phase(folder):
         text = log.read_text()
     except OSError as error:
         raise MeasurementError(f"{log}: {error.strerror}") from None
-    found = FIGURE.findall(text)
-    if len(found) != 1:
-        raise MeasurementError(f"{log}: expected one rms_phase_deg line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasurementError(f"{log}: rms_phase_deg = {found[0]} is not a number")
-    return value
+    return printed_figure(text, "rms_phase_deg", log)
 
 
 def main(argv):
