@@ -6,23 +6,23 @@ Sized from 20 mismatch samples of the block runs at tt, drawn 400 times with see
 |---|---|
 | unit capacitance at c_max | 26.52 aF |
 | unit capacitance at c_min | 3.59 aF |
-| lna gain, phase | 0.225 dB, 2.857 deg |
-| sign gain, phase | 0.104 dB, 2.614 deg |
-| split gain, phase | 0.127 dB, 0.899 deg |
-| buffer gain, phase | 0.098 dB, 1.517 deg |
+| lna gain, phase | 0.112 dB, 1.528 deg |
+| sign gain, phase | 0.204 dB, 2.336 deg |
+| split gain, phase | 0.176 dB, 0.652 deg |
+| buffer gain, phase | 0.105 dB, 1.472 deg |
 
 The block runs hang the lna, the sign stage at each sign and the buffer from one bias instance, as the channel does, and the stage terms are drawn as one multivariate normal with the covariance of their gains and phases over the samples. It draws these correlations. With 20 samples a coefficient within 0.44 of zero cannot be told from chance (two-sided, 5 %).
 
 | stages | gain correlation | phase correlation |
 |---|---|---|
-| lna, sign | -0.11 | +0.40 |
-| lna, buffer | +0.18 | +0.18 |
-| sign, buffer | -0.53 | +0.25 |
+| lna, sign | +0.03 | +0.41 |
+| lna, buffer | -0.03 | +0.19 |
+| sign, buffer | -0.33 | +0.25 |
 
 The spread of the channel at 60 GHz over the mismatch follows. The common phase is the mean of the 32 states' phase errors before it is removed, and the mean gain is that of the 32 states. Both spread over the elements of an array and set its pointing error and gain loss, and the draws of the stage terms alone leave out the correlation that the shared bias gives.
 
 | RMS phase error at 60 GHz | least | median | greatest | common phase, standard deviation | mean gain, standard deviation |
 |---|---|---|---|---|---|
-| model, stage terms drawn together, 400 draws | 2.45 deg | 2.55 deg | 2.88 deg | 5.46 deg | 0.270 dB |
-| model, stage terms drawn alone, 400 draws | 2.45 deg | 2.55 deg | 2.84 deg | 4.16 deg | 0.267 dB |
-| transistors, 20 samples | 2.44 deg | 2.56 deg | 2.79 deg | 3.26 deg | 0.285 dB |
+| model, stage terms drawn together, 400 draws | 2.41 deg | 2.53 deg | 2.72 deg | 4.14 deg | 0.186 dB |
+| model, stage terms drawn alone, 400 draws | 2.40 deg | 2.53 deg | 2.73 deg | 3.15 deg | 0.262 dB |
+| transistors, 20 samples | 2.38 deg | 2.53 deg | 2.95 deg | 2.43 deg | 0.162 dB |
