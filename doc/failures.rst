@@ -380,3 +380,16 @@ State phase errors split across the wrap
   Fix: the circular mean is removed first and the plain mean after it, and a unit test holds
   offsets of 179.5, -179.5, 180 and 90 degrees to the same answer.
 
+Model's common phase wider than the transistors'
+  Cause: not found. Over 400 draws at tt the model's common phase (the mean of the 32 states'
+  phase errors before it is removed) spreads by 4.14 degrees with the stage terms drawn
+  together and 3.15 degrees with them drawn alone, against 2.43 degrees over the 20
+  transistor samples of the channel, while the RMS phase errors agree (2.41 to 2.72 against
+  2.38 to 2.95 degrees). The stage phases of the block runs spread by 1.5, 2.3 and 1.5 degrees
+  for the lna, the sign stage and the buffer, so even drawn alone they add to more than the
+  channel shows. A guess is that the floating ports of the block runs leave each stage's
+  common mode open, where the channel terminates it in the next stage, and that the mismatch
+  then converts it differently; no run has tested that.
+  Fix: none yet. The array prediction of `make array` is pessimistic on pointing error by
+  about the ratio of the two spreads, and the datasheet says so.
+

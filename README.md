@@ -14,6 +14,13 @@ noise or drift on the control lines. A 10 ohm rppd between each hybrid port and 
 (the shunt inductor and the bank) evens out the load loss over the codes, and the gate bias is
 0.73 vdd from a divider, so that the gate oxide keeps the RF swing within 1.32 V.
 
+The active chain falls by about 1.7 dB from 57 to 64 GHz at tt, because the RTPS tilts from
+about -0.6 dB at its low codes to +2.5 dB at its high codes, and a falling chain centres the
+channel's worst states on both sides. The lna collector is tuned through the sign stage's
+290 pH base inductor behind a plain dc block, so the interstage match is a low-pass section
+whose series arm is an inductor, and no small MIM cap sets a resonance that would move with
+the cap corner. The chain's tilt then moves 1.7 dB from ss_hot to ff_cold.
+
 ```
  rfin_p/n --> lna --> sign --> rtps --> buffer --> rfout_p/n     (every arrow AC-coupled)
  (100 ohm)   stage 1  stage 2  hybrid + 2 x rload   (100 ohm)
@@ -23,75 +30,96 @@ noise or drift on the control lines. A 10 ohm rppd between each hybrid port and 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/channel.toml` and `signoff run
-signoff/rload.toml` on commit f16a071, run with six cores: the channel with the extracted
-rload (its signing netlist from `make layout`) and the other blocks as schematics, on the
-committed table. The channel rows give the same figures as the whole sign-off that .ci/run ran
-on a clean clone of commit a5e48c6, whose circuits are the same. The rows at each corner are
-nominal runs; the RMS phase error also ran on 20 mismatch samples a corner, and S21 on 20
-mismatch samples at ss_hot (row s21_mismatch, 9.81 to 10.55 dB against 6 dB). An empty cell
-marks a row that the sign-off runs at tt only. doc/datasheet.md gives the same figures with
-the model's and the array prediction's.
+Every figure below comes from `signoff sim signoff/channel.toml` with every channel bench at
+every corner and the rows' own mismatch samples, on commit 016c445: the channel with the
+extracted rload (its signing netlist from `make layout`) and the other blocks as schematics,
+on the committed table. signoff calls such a row "met on the schematic", because some cells of
+the run are schematics. The rows at each corner are nominal runs, and the RMS phase error also
+ran on 20 mismatch samples a corner, and S21 on 20 samples at ss_hot (row s21_mismatch, 9.66
+to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner only.
+doc/datasheet.md gives the same figures with the model's and the array prediction's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.0 dB | 10.2 dB | 15.1 dB | 17.9 dB |
-| RMS phase error at 60 GHz | at most 7 deg | 2.50 deg | 4.91 deg | 4.05 deg | 3.43 deg |
-| the same, 20 mismatch samples | at most 7 deg | 2.44 to 2.79 deg | 4.72 to 5.49 deg | 3.88 to 4.58 deg | 2.90 to 3.62 deg |
-| RMS gain error at 60 GHz | at most 1.5 dB | 0.99 dB | 1.08 dB | 0.92 dB | 0.99 dB |
-| drop below each state's peak, 57 to 64 GHz | at most 3 dB | 2.94 dB | 1.44 dB | 1.73 dB | 3.91 dB (unmet) |
-| differential S11, 57 to 64 GHz | at most -8 dB | -14.9 dB | -13.8 dB | -15.7 dB | -12.4 dB |
-| noise figure at 60 GHz, worst state | at most 8 dB | 3.82 dB | 5.94 dB | 3.74 dB | 2.61 dB |
+| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.6 dB | 9.93 dB | 14.9 dB | 20.1 dB |
+| RMS phase error at 60 GHz, nominal | at most 7 deg | 2.46 deg | 5.38 deg | 4.30 deg | 3.33 deg |
+| the same, 20 mismatch samples | at most 7 deg | 2.38 to 2.95 deg | 5.18 to 6.05 deg | 4.11 to 4.97 deg | 2.78 to 3.54 deg |
+| RMS gain error at 60 GHz | at most 1.5 dB | 1.08 dB | 1.13 dB | 0.99 dB | 1.07 dB |
+| drop below each state's peak, 57 to 64 GHz | at most 3 dB | 1.66 dB | 1.84 dB | 1.64 dB | 1.90 dB |
+| differential S11, 57 to 64 GHz | at most -8 dB | -13.6 dB | -15.0 dB | -14.6 dB | -11.3 dB |
+| noise figure at 60 GHz, worst state | at most 8 dB | 3.60 dB | 5.92 dB | 3.68 dB | 2.30 dB |
 | power at typical | at most 60 mW | 54.0 mW | | | |
-| widest gap of the 64 codes at 60 GHz | at most 11.25 deg | 9.55 deg | | | |
-| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 13.6 dB | 9.37 dB | 14.1 dB | 16.4 dB |
+| widest gap of the 64 codes at 60 GHz | at most 11.25 deg at tt | 9.17 deg | 19.8 deg | 16.6 deg | 7.52 deg |
+| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 15.1 dB | 9.53 dB | 14.5 dB | 19.6 dB |
 | lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
-| RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 7.02 deg | 11.0 deg | 9.39 deg | 8.28 deg |
-| input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.0 dBm | | | |
-| model against transistors, RMS phase error | at most 1.5 deg | 0.02 deg | 0.08 deg | 0.07 deg | 0.09 deg |
+| lowest mu, 21 to 449 GHz (21 GHz at every corner) | at least 1 | 1.097 | 1.112 | 1.109 | 1.082 |
+| RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 6.66 deg | 11.0 deg | 9.24 deg | 7.14 deg |
+| input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.9 dBm | | | |
+| model against transistors, RMS phase error | at most 1.5 deg | 0.05 deg | 0.08 deg | 0.07 deg | 0.07 deg |
+
+The widest gap of the 64 codes is held to 11.25 degrees at tt only (function_tt), where the
+table is made. The other corners are printed by the gap_corners row, a stretch row of the
+project's own, and their gaps follow the shorter RTPS range at ss_hot and ss_cold. The lowest
+mu over the whole sweep is the 1 GHz point, where the channel is an open behind its dc blocks.
+Above that, the lowest mu from 21 to 449 GHz lies at 21 GHz, still on the skirt of the dc
+blocks, at every corner.
+
+The active chain (lna, sign stage and buffer with the RTPS left out, the band bench's chain
+deck) falls by 1.67 dB from 57 to 64 GHz at tt, 2.31 dB at ss_hot, 2.10 dB at ss_cold and
+0.62 dB at ff_cold. The lna, sign and buffer benches print each stage's own tilt with the next
+stage's load.
 
 The project's own rows give these figures on the same runs. The RTPS range of the extracted
 load between 50 ohm ports is 170.8, 160.6, 163.8 and 179.5 degrees at tt, ss_hot, ss_cold and
-ff_cold (signoff run signoff/rload.toml), short of the 180 degrees of the rtps_range row, and
-171.0 degrees into the buffer at tt. The loss of the rtps spreads over 3.7 dB of its codes at
-tt against 5.5 dB. The peak varactor gate voltage at -25 dBm in at ff_cold is 1.274 V
-against 1.32 V, and the ringing ratio after an input kick at ff_cold is 2.9e-8. The lowest
-V_CE of a lower HBT is 0.480 V (sign transconductor, ss_cold) against 0.45 V, the reference
-npn keeps 0.585 V at ss_hot, the iref pin stays at or below 0.92 V, and the tank wiring
-estimate is 0.134 ohm an arm against 0.2 ohm. The hybrid's split at 60 GHz is 0.39 degrees
-from the analytic coupled line, and its coupled port 0.0006 dB. The bank_weights row holds
-each bit's capacitance step in the drawn bank within 0.05 of its binary weight, and reads
-0.0008 to 0.0010 at the four corners.
+ff_cold, short of the 180 degrees of the rtps_range row, and 171.0, 160.8, 164.0 and 179.6
+degrees into the buffer. Both rows are recorded as out of reach (below). The loss of the rtps
+spreads over 3.45 to 3.91 dB of its codes against 5.5 dB. The peak varactor gate voltage at
+-25 dBm in at ff_cold is 1.284 V against 1.32 V. The ring ratio after a 1 ps input kick at
+ff_cold, with trapezoidal integration at 0.05 ps, is 1.0e-4 against 0.01 (the worse of codes
+0 and 63, each in an ngspice run of its own). The lowest V_CE of a lower HBT is 0.480 V (sign
+transconductor, ss_cold) against 0.45 V, the iref pin stays at or below 0.92 V, and the tank
+wiring estimate is 0.134 ohm an arm against 0.2 ohm. The hybrid's split at 60 GHz is 0.39
+degrees from the analytic coupled line, and its coupled port 0.0006 dB. The bank_weights row
+holds each bit's capacitance step in the drawn bank within 0.05 of its binary weight, and
+reads 0.0008 to 0.0010 at the four corners.
 
 The model (gadwall/model.py) cascades the hybrid's coupled lines, the two loads built from the
 extracted bank's runs bit by bit, and the measured two-ports of the lna, the sign stage at
-each sign and the buffer, with Friis for the noise. Its parameters come from the block runs
-of benches/model.py at the same corner, never from the channel's results. It gives the RMS
-phase error of the 32 states within 0.09 degrees of the transistors, each state within 0.22
-degrees, and the worst noise figure within 0.14 dB. `make array` sizes its mismatch from 20
-samples of the block runs and predicts a four-element array from it: at tt the beam points
-within 4.2 degrees at 60 GHz and 8.5 degrees at 57 GHz over -60 to 60 degrees of steering, and
-loses at most 0.28 dB and 0.56 dB of array gain against ideal elements (doc/array, made on
-commit f16a071).
+each sign and the buffer, all hung from one bias as in the channel. Its noise comes from the
+lna and the sign stage measured together, because the two are matched to each other and not
+to 100 ohm, followed by the RTPS and the buffer in Friis. Its parameters come from the block
+runs of benches/model.py at the same corner, never from the channel's results. It gives the
+RMS phase error of the 32 states within 0.09 degrees of the transistors, each state within
+0.23 degrees, and the worst noise figure within 0.02 dB. `make array` sizes its mismatch from
+20 samples of the block runs, with the correlation of the stages that share the bias, and
+predicts a four-element array: at tt the beam points within 5.6 degrees at 60 GHz and 12.8
+degrees at 57 GHz over -60 to 60 degrees of steering, and loses at most 0.30 dB and 0.60 dB of
+array gain against ideal elements (doc/array, `make array` on commit fbef008). The model's
+common phase, which sets the pointing error between elements, spreads by 4.1 degrees over its
+draws against 2.4 degrees over the 20 transistor samples, so the pointing prediction is
+pessimistic; the cause of the wider spread is not found.
 
-signoff run signoff/rload.toml gives SIGNOFF OPEN: DRC, LVS, the extraction and the wiring
-row pass, and the rtps_range row stands in signoff/pending. The planted faults of
-tests/faults are caught: the quad bases tied in signdrv (s21 at -25.1 dB at ss_hot), bit 4 of
-rload on bit 3's driver, drawn and in the schematic alike so that LVS still matches
-(function_tt at 107.6 degrees, and bank_weights at 2.0), and an unconnected unit varactor in
-the layout (LVS of signoff/rload.toml). The table comes from the codes
-bench at tt with the extracted rload (`make table`): RMS phase error 2.50 degrees and RMS gain
-error 0.99 dB at tt.
+The RTPS range is set by how near the resonant load comes to 50 ohm, that is by the bank's
+conductance and the equalizer, and not by the drawn bank's fixed capacitance. The schematic
+load spans 195.3 degrees at tt with a loss swing of 7.6 dB, and the extracted one 170.8
+degrees with 3.8 dB (`make loads`), 24.5 degrees less. A what-if on the model with 20 fF less
+fixed capacitance a tank and the inductance searched again moved the range by -0.6 degrees at
+ss_hot. `make equalizer` sweeps the equalizer from 4 to 12 ohm at every corner
+(doc/equalizer.rst). 4 ohm reaches 180.2 degrees at tt and 187.1 at ff_cold but only 172.0 at
+ss_hot, with a loss swing of 5.54 dB, a flatness of 2.95 dB at ff_cold and an RMS gain error
+of 1.31 dB in the model. 12 ohm leaves a gap wider than 11.25 degrees at tt. The equalizer
+stays at 10 ohm, chosen for flatness, rms_gain and s21 first, and the rtps_range rows are
+recorded as out of reach with the records of the first layout, the low-capacitance layout,
+the inductance sweep and the equalizer sweep (doc/range, doc/equalizer.rst). They stay
+printed as unmet in signoff/pending.
 
-The RTPS limits the range. The drawn bank adds about 35 fF a half, and the kit's post-layout
-varactor card drops the fringe that the schematic card adds, so the extracted range is about
-18 degrees short of the schematic's at 48 pH, and no inductance restores it. The table
-absorbs the shortfall at tt, and the nominal RMS phase error at the other corners stays within
-the specification's 7 degrees. The flatness row is missed at ff_cold (3.91 dB), where the
-active chain's gain rises towards 64 GHz while the RTPS still drops about 2.5 dB by itself.
-doc/failures.rst gives each cause and the attempts, and signoff/pending lists every row and
-part that is still open.
-
+The planted faults of tests/faults are caught in the sign-off: the quad bases tied in signdrv
+(s21), bit 4 of rload on bit 3's driver, drawn and in the schematic alike so that LVS still
+matches (function_tt, and bank_weights), and an unconnected unit varactor in the layout (LVS
+of signoff/rload.toml). The table comes from the codes bench at tt with the extracted rload
+(`make table`): RMS phase error 2.46 degrees and RMS gain error 1.08 dB at tt.
+doc/failures.rst gives each design failure with its cause and the attempts, and
+signoff/pending lists every row and part that is still open.
 
 ## Layout
 
@@ -138,14 +166,21 @@ Both make the Python environment in .venv from requirements.txt first. Other tar
 | `make table` | remakes the code table in tables/ from the codes bench at tt with the extracted rload |
 | `make loads` | prints the load loss of every code at tt for the schematic and the extracted rload |
 | `make crossings` | runs the block benches at the crossings of sweeps/crossings.toml and writes doc/crossings.rst |
+| `make equalizer` | sweeps the equalizing resistor of rload over 4 to 12 ohm at every corner and writes doc/equalizer.rst |
 | `make picture` | redraws doc/rload_layout.png |
-| `make array` | runs the model bench at tt with 20 mismatch samples and writes the mismatch spread and the array prediction into doc/array |
+| `make array` | runs the model bench with 20 mismatch samples at `ARRAY_CORNER` (tt by default) and writes the mismatch spread and the array prediction into doc/array |
 | `make plots` | runs `make channel` and draws the datasheet's curves into doc/plots |
-| `make touchstone` | writes a Touchstone file of each of the 64 codes at tt into build/touchstone |
+| `make touchstone` | writes a four-port Touchstone file of each of the 64 codes, 55 to 66 GHz in 0.25 GHz steps, at `TOUCHSTONE_CORNER` (tt by default) into build/touchstone/CORNER |
 
-The code table, doc/crossings.rst, doc/array, doc/plots and the layout picture are generated
-files, committed with their generators (gadwall/table.py, gadwall/crossings.py,
-gadwall/elements.py with gadwall/array.py, gadwall/plots.py, layout/picture.py).
+Plain `make` lists the targets. `make channel` prints, under its table, the nominal RMS phase
+error of the states bench at tt, because the rms_phase row runs on mismatch samples only.
+`make array` and `make touchstone` refuse a corner that signoff/corners.toml does not name
+before anything runs or is emptied.
+
+The code table, doc/crossings.rst, doc/equalizer.rst, doc/array, doc/plots and the layout
+picture are generated files, committed with their generators (gadwall/table.py,
+gadwall/crossings.py, gadwall/equalizer.py, gadwall/elements.py with gadwall/array.py,
+gadwall/plots.py, layout/picture.py).
 
 ## Tools
 
@@ -167,10 +202,11 @@ ss_cold, ff_cold or any sign=1 code, so benches/warm.py solves codes 0 and 63 on
 stepping, writes their operating points as .nodeset lines on the pins, the nets of the active
 blocks and the HBT thermal nodes, and starts every code of that sign from them, with the KLU
 solver except in the noise bench. Each bench log says how many operating points fell back to
-gmin stepping. In the sign-off of commit a5e48c6, 5 of the 20 mismatch samples of
-the states bench at ss_hot fell back to gmin stepping for the operating points of one sign (of
-both signs in one sample), and every other run solved every code directly. That sign-off took
-12 minutes on two cores.
+gmin stepping. In the run of the Results, 5 of the 20 mismatch samples of the states bench at
+ss_hot fell back to gmin stepping for the operating points of one sign (of both signs in one
+sample), and every other states run solved every code directly. The kick bench runs each of
+its two codes in an ngspice process of its own, because a second transient in one run crashed
+the simulator at tt.
 
 ## Repository
 
@@ -178,11 +214,11 @@ both signs in one sample), and every other run solved every code directly. That 
 |---|---|
 | circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel) |
 | models/ | lumped models outside the drawn core: the coupled-line hybrid and the inductors (Q of 15 at 60 GHz) |
-| benches/ | ngspice testbenches, one a bench of signoff/channel.toml, the P1dB command bench, warm.py, which runs the states, codes, band, noise and stability decks with each sign started from its own solution, and the model bench (model.py) with its block decks (model_bank.sp, model_stages.sp, model_sign.sp) |
+| benches/ | ngspice testbenches, one a bench of signoff/channel.toml; warm.py, which runs the states, codes, band, noise, stability and touchstone decks with each sign started from its own solution, and the band bench's chain deck (chain.sp); the kick bench (kick.py with its deck and includes), the P1dB command bench, and the model bench (model.py) with its block decks (model_bank.sp, and model_stages.sp, whose lna, sign stage and buffer share one bias) |
 | layout/ | the rload layout script, the netlist it signs off with, the wiring row's bench and the picture |
-| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts; the channel model (model.py), its mismatch draws (elements.py), the array prediction (array.py), the plots and the Touchstone writer |
+| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts; the channel model (model.py), its mismatch draws (elements.py), the array prediction (array.py), the equalizer record (equalizer.py), the plots, the Touchstone writer and the corner check |
 | tables/ | the code table (generated) |
 | signoff/ | the two sign-off configurations, the locked limits and corners, and the pending list |
 | sweeps/ | the configuration of the crossing runs, which the sign-off does not run |
 | tests/ | unit tests of gadwall with their cases in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review, the design failures, the crossings, the array prediction, the curves and the layout picture |
+| doc/ | the datasheet, the design review, the design failures, the crossings, the equalizer sweep, the records of the range attempts (doc/range), the array prediction, the curves and the layout picture |
