@@ -301,9 +301,9 @@ corner, and by trying every make target on a fresh clone as a user would.
      - The lna collector is tuned through the sign stage's 290 pH base inductor behind a plain
        dc block, in place of a 19 fF series cap that moved the interstage resonance with the
        cap corner, and the sign and buffer loads set a chain that falls over the band. The
-       chain tilts -2.31, -1.67, -2.10 and -0.62 dB at ss_hot, tt, ss_cold and ff_cold, and the
-       flatness is 1.84, 1.66, 1.64 and 1.90 dB (three recorded attempts in the design
-       failures).
+       chain tilts -2.31, -1.67, -2.10 and -0.62 dB at ss_hot, tt, ss_cold and ff_cold, a
+       movement of 1.7 dB against the plan's budget of 1.4 dB, and the flatness is 1.84, 1.66,
+       1.64 and 1.90 dB (three recorded attempts in the design failures).
      - The flatness row at every corner; the lna, sign and buffer benches print their own tilt
        with the next stage's load, and the band bench prints the active chain's tilt from its
        chain deck.
@@ -326,8 +326,8 @@ corner, and by trying every make target on a fresh clone as a user would.
        margin where the channel has gain.
      - The stability bench also prints the lowest mu of both modes and every code at the 21 to
        449 GHz points of its sweep, with its frequency, and a row of the project's own holds it
-       to 1. At ff_cold it reads 1.071 at 21 GHz, still on the skirt of the dc blocks, and the
-       lowest above 100 GHz is 1.165 at 449 GHz.
+       to 1. With the retuned chain it reads 1.097, 1.112, 1.109 and 1.082 at tt, ss_hot,
+       ss_cold and ff_cold, each at 21 GHz, still on the skirt of the dc blocks.
      - The stability_above_20 row, and unit tests on a through of known mu with lower points at
        9 and 453 GHz, outside the window, and with a garbled or missing code.
    * - DR29
@@ -340,8 +340,9 @@ corner, and by trying every make target on a fresh clone as a user would.
      - Trapezoidal integration at a step of 0.05 ps over 400 ps, with the early window from 0 to
        200 ps and the late window from 300 to 400 ps, at codes 0 and 63, each in an ngspice run
        of its own from its own operating point, and the worse taken. A ring with a decay time
-       above about 55 ps (a Q of about 50 at 300 GHz) now fails the 0.01 limit. At ff_cold the
-       ratio is 2.4e-6 at code 0 and 3.2e-5 at code 63, and at tt 3.3e-6 and 4.3e-5.
+       above about 55 ps (a Q of about 50 at 300 GHz) now fails the 0.01 limit. The kick is 1 ps
+       wide, so its spectrum has no null below 1 THz. With the retuned chain the ratio at
+       ff_cold is 3.3e-5 at code 0 and 1.0e-4 at code 63.
      - The kick row, and tests that run the bench's own kick source, transient and measurement on
        300 GHz resonators: a decay time of 400 ps reads 0.303 against an exact 0.301, one of
        10 ps reads 2.2e-13, and the worse of the two codes is taken in both orders.
@@ -366,13 +367,18 @@ corner, and by trying every make target on a fresh clone as a user would.
        folders of the warm benches, which hold run_0.log and run_1.log in place of run.log.
        ``make array ARRAY_CORNER=typ`` emptied build/array before the corner was refused. Plain
        ``make`` started the whole sign-off, and layout/rload.py printed 62.4 um for a cell whose
-       bounding box is 63.0 um wide.
+       bounding box is 63.0 um wide. The README put the extracted range 18 degrees short of the
+       schematic's where ``make loads`` shows 24.5 degrees, the pointing plot showed signed
+       errors where the tables give magnitudes without saying so, and nothing said that signoff
+       calls a row met on the schematic while any cell of the run is a schematic.
      - The touchstone bench runs the 64 codes from 55 to 66 GHz in 0.25 GHz steps through
        benches/warm.py at ``TOUCHSTONE_CORNER`` (tt by default), and gadwall.touchstone refuses
        any other grid. ``make touchstone`` and ``make array`` check the corner against
        signoff/corners.toml before anything runs. ``make channel`` prints the nominal RMS phase
        error of the states run under its table, gadwall.post checks the log of each sign, the
-       default target lists the targets, and rload.py prints the drawn cell's bounding box.
+       default target lists the targets, and rload.py prints the drawn cell's bounding box. The
+       README gives the 24.5 degrees with the corrected cause and says what "met on the
+       schematic" means, and the array summary says which figures are signed.
      - Unit tests of the Touchstone grid, the sign logs, the corner check, the default target
        and the nominal line, the Makefile's targets run against a stand-in for signoff.
        ``make touchstone`` at tt wrote 64 files of 45 points in 20 s, and ``make channel``
