@@ -393,3 +393,11 @@ Model's common phase wider than the transistors'
   Fix: none yet. The array prediction of `make array` is pessimistic on pointing error by
   about the ratio of the two spreads, and the datasheet says so.
 
+Makefile tests inside make test
+  Cause: the tests that run the Makefile against a stand-in for signoff passed under plain
+  pytest but failed under `make test`, where their make is a child of another and prints
+  "Entering directory" lines around its output, so the target list and the last line of
+  `make channel` were read wrong.
+  Fix: the tests run make with --no-print-directory and without the parent's MAKELEVEL and
+  MAKEFLAGS.
+

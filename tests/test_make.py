@@ -37,9 +37,13 @@ def project(tmp_path):
 
 def make(folder, *arguments, stub_exit=0):
     """The project's Makefile in folder, with the stub for signoff and without the layout."""
-    environment = dict(os.environ, PYTHONPATH=str(ROOT), STUB_EXIT=str(stub_exit))
+    # under make test this make is a child of another, which would print its directory
+    # and pass down its own flags
+    outer = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")
+    environment = {name: value for name, value in os.environ.items() if name not in outer}
+    environment.update(PYTHONPATH=str(ROOT), STUB_EXIT=str(stub_exit))
     return subprocess.run(
-        ["make", "-f", str(ROOT / "Makefile"), "-o", ".venv/ready", "-o", "layout",
+        ["make", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-o", ".venv/ready", "-o", "layout",
          f"PYTHON={sys.executable}", f"SIGNOFF={folder / 'signoff_stub'}", *arguments],
         cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
 
