@@ -36,8 +36,10 @@ extracted rload (its signing netlist from `make layout`) and the other blocks as
 on the committed table. signoff calls such a row "met on the schematic", because some cells of
 the run are schematics. The rows at each corner are nominal runs, and the RMS phase error also
 ran on 20 mismatch samples a corner, and S21 on 20 samples at ss_hot (row s21_mismatch, 9.66
-to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner only.
-doc/datasheet.md gives the same figures with the model's and the array prediction's.
+to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner only. The whole
+sign-off that .ci/run ran on a clean clone of commit 2b25361, with an empty HOME on two cores,
+gave the same 183 figures and took 19 minutes. doc/datasheet.md gives the same figures with the
+model's and the array prediction's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -113,10 +115,10 @@ recorded as out of reach with the records of the first layout, the low-capacitan
 the inductance sweep and the equalizer sweep (doc/range, doc/equalizer.rst). They stay
 printed as unmet in signoff/pending.
 
-The planted faults of tests/faults are caught in the sign-off: the quad bases tied in signdrv
-(s21), bit 4 of rload on bit 3's driver, drawn and in the schematic alike so that LVS still
-matches (function_tt, and bank_weights), and an unconnected unit varactor in the layout (LVS
-of signoff/rload.toml). The table comes from the codes bench at tt with the extracted rload
+The planted faults of tests/faults are caught in that sign-off: the quad bases tied in
+signdrv (s21 at -25.0 dB at ss_hot), bit 4 of rload on bit 3's driver, drawn and in the
+schematic alike so that LVS still matches (function_tt at 107.0 degrees, and bank_weights at
+2.0), and an unconnected unit varactor in the layout (LVS of signoff/rload.toml). The table comes from the codes bench at tt with the extracted rload
 (`make table`): RMS phase error 2.46 degrees and RMS gain error 1.08 dB at tt.
 doc/failures.rst gives each design failure with its cause and the attempts, and
 signoff/pending lists every row and part that is still open.
