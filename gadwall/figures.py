@@ -135,11 +135,10 @@ def _improve(chosen, candidates, targets, phases, gains, phase_bound_deg):
 
 def state_errors(phases, targets):
     """Phase error of each state against its target, with the mean removed."""
-    errors = wrap(np.asarray(phases, dtype=float) - np.asarray(targets, dtype=float))
     # a common offset near 180 deg splits the errors across the wrap, so the circular mean
     # is removed before the plain one
-    centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(errors)))))
-    errors = wrap(errors - centre)
+    errors = wrap(np.asarray(phases, dtype=float) - np.asarray(targets, dtype=float)
+                  - common_phase_deg(phases, targets))
     return errors - errors.mean()
 
 
