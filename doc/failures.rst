@@ -401,3 +401,9 @@ Makefile tests inside make test
   Fix: the tests run make with --no-print-directory and without the parent's MAKELEVEL and
   MAKEFLAGS.
 
+Combiner tree runs written over one file
+  Cause: the combiner bench drove the tree's ten pins in a loop and wrote each run with
+  ``wrdata tree_$pin.txt``. ngspice took ``pin.txt`` as the name of the variable, reported
+  "no such variable" on every pass and wrote each run over one file named ``tree_``, and
+  signoff voided the run on the errors.
+  Fix: the file name is written ``tree_{$pin}.txt``.
