@@ -11,7 +11,7 @@ JOBS ?= 2
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
@@ -26,6 +26,7 @@ help:
 	@echo "make equalizer   sweeps the equalizing resistor over 4 to 12 ohm and writes doc/equalizer.rst"
 	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
 	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
+	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
@@ -134,6 +135,16 @@ touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
 	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.touchstone/spec/touchstone/$(TOUCHSTONE_CORNER) \
 	  build/touchstone/$(TOUCHSTONE_CORNER) \
 	  "the touchstone bench at $(TOUCHSTONE_CORNER), schematic channel with the extracted rload, make touchstone"
+
+# the macro steered from -60 to 60 deg in 1 deg steps at tt on transistors, beside the model's
+# prediction; the record in doc/macro is committed
+# signoff sim exits 1 on a missed row, so a run that wrote no sweep is found by the writer
+MACRO_SOURCE = the macro bench at tt over every degree, schematic channels with the extracted rload, make macro
+macro: $(VENV)/ready layout
+	rm -rf build/macro
+	-$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 0 -D macro_angles=sweep -D macro_jobs=$(JOBS) \
+	  --out build/macro
+	$(PYTHON) -m gadwall.macro build/macro/spec/macro/tt doc/macro "$(MACRO_SOURCE)"
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py
