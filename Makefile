@@ -7,11 +7,12 @@ CONFIG = signoff/channel.toml
 TYPICAL = --corner tt --samples 0
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS ?= 2
+COMMIT = $(or $(shell git describe --always --dirty 2>/dev/null),unknown)
 
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer model-params system-plots
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
@@ -26,6 +27,8 @@ help:
 	@echo "make equalizer   sweeps the equalizing resistor over 4 to 12 ohm and writes doc/equalizer.rst"
 	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
 	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
+	@echo "make system-plots draws S11, noise figure and phase from 55 to 66 GHz at tt into doc/plots"
+	@echo "make model-params writes the model's parameters at every corner into models/params"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
@@ -125,6 +128,25 @@ plots: channel
 	$(PYTHON) -m gadwall.plots build/signoff \
 	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots" \
 	  doc/plots
+
+# S11, noise figure and phase of the table states from 55 to 66 GHz at tt, from sweeps/plots.toml,
+# committed in doc/plots
+system-plots: $(VENV)/ready layout
+	rm -rf build/system_plots
+	$(SIGNOFF) sim sweeps/plots.toml touchstone noise_band --corner tt --samples 0 -j $(JOBS) \
+	  --out build/system_plots
+	$(PYTHON) -m gadwall.wideband build/system_plots/spec \
+	  "the touchstone and noise_band benches at tt, schematic channel with the extracted rload, make system-plots on commit $(COMMIT)" \
+	  doc/plots
+
+# the model's parameters at every corner from the model bench's block runs, rounded into
+# models/params, which are committed
+MODEL_CORNERS = tt,ss_hot,ss_cold,ff_cold
+model-params: $(VENV)/ready layout
+	rm -rf build/model_params
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) --out build/model_params
+	$(PYTHON) -m gadwall.params build/model_params/spec/model models/params \
+	  "the model bench's block runs with the extracted rload, make model-params on commit $(COMMIT)"
 
 # Touchstone files of the 64 codes at one corner from the touchstone bench, left in
 # build/touchstone/CORNER

@@ -1,13 +1,14 @@
 """Run one of the channel's code-sweep decks from a start at its own operating points.
 
-    python3 benches/warm.py BENCH        (BENCH: states, codes, band, noise, stability or touchstone)
+    python3 benches/warm.py BENCH        (BENCH: states, codes, band, noise, noise_band, stability
+                                          or touchstone)
 
 signoff runs this as a command bench, once for each corner and sample. In $SIGNOFF_DIR it
 1. solves the channel at codes 0 and 63 from the simulator's own start (gmin stepping where
    direct Newton fails), with the deck's netlist and $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
 2. for each sign, writes that solution as .nodeset lines for the channel's pins and active
    blocks (gadwall.start), and runs benches/BENCH.sp over the codes of that sign, each from
-   that start, with the sparse solver KLU but for noise,
+   that start, with the sparse solver KLU but for the noise decks,
 3. prints the deck's own figures and those of `gadwall.post BENCH` from its files, and for
    the band deck the active chain's tilt from benches/chain.sp.
 Every deck includes the same header, so they draw the same mismatch sample. Any failed run,
@@ -28,11 +29,11 @@ from gadwall import MeasurementError, post  # noqa: E402
 from gadwall.logs import check_log  # noqa: E402
 from gadwall.start import nodesets, read_operating_point  # noqa: E402
 
-BENCHES = ("states", "codes", "band", "noise", "stability", "touchstone")
+BENCHES = ("states", "codes", "band", "noise", "noise_band", "stability", "touchstone")
 # block decks run beside a sweep, whose figures the bench prints too
 COMPANIONS = {"band": "chain"}
 # ngspice 45 runs .noise with the sparse solver only
-SPARSE = ("noise",)
+SPARSE = ("noise", "noise_band")
 # the start of each sign: code 0 is sign 0 with every bit low, code 63 sign 1 with every bit high
 START_CODES = (0, 63)
 # the line of each deck that a sweep of one sign replaces

@@ -24,6 +24,8 @@ TABLE = Path("tables/code_table.csv")
 ABOVE_DC_BLOCKS = (20e9, 450e9)
 # the touchstone bench, 0.25 GHz steps with a 60 GHz point
 GRID = np.linspace(55e9, 66e9, 45)
+# the noise_band bench, 0.5 GHz steps
+NOISE_GRID = np.linspace(55e9, 66e9, 23)
 
 
 def sdd21(network):
@@ -64,12 +66,32 @@ def band(folder):
     reflections = np.array([n.s[mask, 0, 0] for n in networks])
     phases = phase_deg(responses)
     rms_by_frequency = [rms_phase_error(phases[:, k], targets) for k in range(phases.shape[1])]
-    return {
+    figures = {
         "flatness_db": flatness_db(gain_db(responses)),
         "s11_max_db": float(gain_db(reflections).max()),
         "rms_phase_deg": float(max(rms_by_frequency)),
         "gain_min_db": float(gain_db(responses).min()),
     }
+    figures.update(array_port(networks, mask))
+    return figures
+
+
+def array_port(networks, mask):
+    """Output match, reverse isolation and common-mode figures of the table states.
+
+    Mixed-mode ports are 0 and 1 differential in and out, 2 and 3 common in and out.
+    """
+    s = np.array([n.s for n in networks])
+    centre = at_frequency(networks[0], CENTRE)
+    at_centre = s[:, centre]
+    with np.errstate(divide="ignore"):
+        return {
+            "out_return_loss_db": float(-gain_db(s[:, mask, 1, 1]).max()),
+            "isolation_db": float(-gain_db(s[:, mask, 0, 1]).max()),
+            "cmrr_db": float((gain_db(at_centre[:, 1, 0]) - gain_db(at_centre[:, 3, 2])).min()),
+            "mode_conversion_db": float((gain_db(at_centre[:, 1, 0])
+                                         - gain_db(at_centre[:, 1, 2])).min()),
+        }
 
 
 def codes(folder):
@@ -161,6 +183,37 @@ def noise(folder):
     return {"nf_max_db": max(figures), "nf_min_db": min(figures)}
 
 
+def noise_sweep(path, grid=NOISE_GRID):
+    """Input-referred noise of a .noise sweep over the grid, in V/sqrt(Hz) as ngspice writes it."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if data.shape != (len(grid), 2) or np.abs(data[:, 0] - grid).max() > 1e3:
+        raise MeasurementError(f"{path}: expected {len(grid)} points of frequency and input noise "
+                               f"from {grid[0] / 1e9:g} to {grid[-1] / 1e9:g} GHz")
+    return data[:, 1]
+
+
+def noise_band_figures(folder):
+    """Noise figure of the table states over the noise grid, a row a state."""
+    codes, _ = read_table(TABLE)
+    return np.array([noise_figure_db(noise_sweep(folder / f"noise_{code}.txt") ** 2)
+                     for code in codes])
+
+
+def noise_band(folder):
+    figures = noise_band_figures(folder)
+    inside = (NOISE_GRID >= BAND[0] - 1e6) & (NOISE_GRID <= BAND[1] + 1e6)
+    centre = int(np.argmin(np.abs(NOISE_GRID - CENTRE)))
+    return {
+        "nf_max_db": float(figures.max()),
+        "nf_min_db": float(figures.min()),
+        "nf_band_max_db": float(figures[:, inside].max()),
+        "nf_centre_max_db": float(figures[:, centre].max()),
+    }
+
+
 def stability(folder):
     lowest, above = {}, {}
     for code in range(CODES):
@@ -199,8 +252,9 @@ def run_logs(folder):
     return [folder / "run.log"]
 
 
-BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "rload": rload, "rtps": rtps,
-           "stability": stability, "touchstone": touchstone, "check": lambda folder: {}}
+BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "noise_band": noise_band,
+           "rload": rload, "rtps": rtps, "stability": stability, "touchstone": touchstone,
+           "check": lambda folder: {}}
 
 
 def main(argv):

@@ -159,3 +159,27 @@ def test_the_corner_names_are_those_of_the_file(tmp_path, monkeypatch):
     broken.write_text("[[corner]\nname = tt\n")
     with pytest.raises(MeasurementError):
         corners.names(broken)
+
+
+@pytest.mark.parametrize("stub_exit", [0, 1])
+def test_model_params_runs_every_corner_and_keeps_the_files_of_a_failed_run(project, stub_exit):
+    earlier = earlier_run(project, "models/params/tt.json")
+    result = make(project, "model-params", stub_exit=stub_exit)
+    assert result.returncode != 0
+    assert calls(project) == ["sim signoff/channel.toml model --corner tt,ss_hot,ss_cold,ff_cold "
+                              "--samples 0 -j 2 --out build/model_params"]
+    if stub_exit == 0:
+        assert "gadwall.params: build/model_params/spec/model: no run at tt" in result.stderr
+    assert earlier.read_text() == "earlier run\n"
+
+
+@pytest.mark.parametrize("stub_exit", [0, 1])
+def test_system_plots_run_the_sweep_at_typical_and_keep_the_plots_of_a_failed_run(project, stub_exit):
+    earlier = earlier_run(project, "doc/plots/wideband_s11.png")
+    result = make(project, "system-plots", stub_exit=stub_exit)
+    assert result.returncode != 0
+    assert calls(project) == ["sim sweeps/plots.toml touchstone noise_band --corner tt --samples 0 "
+                              "-j 2 --out build/system_plots"]
+    if stub_exit == 0:
+        assert "gadwall.wideband: no run folder build/system_plots/spec/touchstone/tt" in result.stderr
+    assert earlier.read_text() == "earlier run\n"

@@ -6,6 +6,7 @@ import pytest
 
 from gadwall import MeasurementError, post, table
 from gadwall.codes import read_table, split
+from gadwall.spdata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 STEP = 360.0 / 64
@@ -325,3 +326,152 @@ def test_rload_needs_the_60_ghz_point(run):
     shutil.copy(CASES / "garbled.txt", run / "rtps_0.txt")
     with pytest.raises(MeasurementError):
         post.rload(run)
+
+
+# mixed-mode ports d_in, d_out, c_in, c_out from single-ended in_p, in_n, out_p, out_n
+PAIRS = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
+# the test table: sign 0 for even states, sign 1 for odd ones
+STATE_CODES = [(state % 2) * 32 + state // 2 for state in range(32)]
+
+
+def write_mixed(path, frequencies, mixed):
+    """A four-port in wrdata layout from its mixed-mode S, (points, 4, 4)."""
+    single = PAIRS.T @ np.asarray(mixed) @ PAIRS
+    with open(path, "w") as handle:
+        for frequency, s in zip(frequencies, single):
+            handle.write(" ".join(f"{frequency:.10e} {v.real:.10e} {v.imag:.10e}"
+                                  for v in s.flatten()) + "\n")
+
+
+def array_port_state(worst):
+    """Mixed-mode S at 57, 60 and 64 GHz of one state. Every term that the figures could be
+    confused with has a value of its own, and worst sets the state's poorer values."""
+    sdd21 = 10 ** (10 / 20)
+    mixed = np.zeros((3, 4, 4), complex)
+    mixed[:, 1, 0] = sdd21
+    mixed[:, 0, 0] = 0.4
+    mixed[:, 1, 1] = 0.2
+    mixed[:, 0, 1] = 1e-4
+    mixed[:, 2, 2] = mixed[:, 3, 3] = 0.7
+    mixed[:, 3, 2] = 0.5 * sdd21
+    mixed[:, 2, 3] = 8.0 * sdd21
+    mixed[:, 1, 2] = 0.01 * sdd21
+    mixed[:, 3, 0] = 0.03 * sdd21
+    mixed[:, 2, 1] = mixed[:, 0, 3] = 0.06 * sdd21
+    mixed[:, 0, 2] = mixed[:, 2, 0] = mixed[:, 1, 3] = mixed[:, 3, 1] = 0.02
+    # common-mode gain above the differential one away from 60 GHz does not count
+    mixed[0, 3, 2] = 4.0 * sdd21
+    if "out" in worst:
+        mixed[2, 1, 1] = 0.3
+    if "isolation" in worst:
+        mixed[0, 0, 1] = 3e-4
+    if "common" in worst:
+        mixed[1, 3, 2] = 2.0 * sdd21
+    if "conversion" in worst:
+        mixed[1, 1, 2] = 0.05 * sdd21
+    return mixed
+
+
+@pytest.mark.parametrize("first, second", [(3, 28), (28, 3)])
+def test_band_array_port_figures_in_both_orders(run, first, second):
+    post.TABLE.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+    worst = {first: ("out", "common"), second: ("isolation", "conversion")}
+    for state, code in enumerate(STATE_CODES):
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], array_port_state(worst.get(state, ())))
+    figures = post.band(run)
+    assert figures["out_return_loss_db"] == pytest.approx(-20 * np.log10(0.3))
+    assert figures["isolation_db"] == pytest.approx(-20 * np.log10(3e-4))
+    assert figures["cmrr_db"] == pytest.approx(-20 * np.log10(2.0))
+    assert figures["mode_conversion_db"] == pytest.approx(-20 * np.log10(0.05))
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.4))
+
+
+def test_band_array_port_reads_the_pairs_as_in_and_out(run):
+    post.TABLE.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+    for state, code in enumerate(STATE_CODES):
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], array_port_state(()))
+    figures = post.band(run)
+    assert figures["out_return_loss_db"] == pytest.approx(-20 * np.log10(0.2))
+    assert figures["isolation_db"] == pytest.approx(80.0)
+    assert figures["cmrr_db"] == pytest.approx(-20 * np.log10(0.5))
+    assert figures["mode_conversion_db"] == pytest.approx(40.0)
+
+    # in and out swapped on the single-ended side, as a bench with its ports the wrong way would write
+    for code in STATE_CODES:
+        path = run / f"sp_{code}.txt"
+        network = read_wrdata(path)
+        write_mixed(path, [57e9, 60e9, 64e9], PAIRS @ network.s[:, [2, 3, 0, 1]][:, :, [2, 3, 0, 1]] @ PAIRS.T)
+    figures = post.band(run)
+    assert figures["out_return_loss_db"] == pytest.approx(-20 * np.log10(0.4))
+    assert figures["isolation_db"] < 0
+
+
+def test_band_needs_every_state_and_the_60_ghz_point(run):
+    post.TABLE.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+    for code in STATE_CODES:
+        write_mixed(run / f"sp_{code}.txt", [57e9, 61e9, 64e9], array_port_state(()))
+    with pytest.raises(MeasurementError, match="60 GHz"):
+        post.band(run)
+    for code in STATE_CODES:
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], array_port_state(()))
+    shutil.copy(CASES / "garbled.txt", run / f"sp_{STATE_CODES[7]}.txt")
+    assert post.main(["band", str(run)]) == 1
+    (run / f"sp_{STATE_CODES[7]}.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.band(run)
+
+
+def write_noise_sweep(path, factors, grid=post.NOISE_GRID):
+    """A .noise sweep of the noise_band bench whose noise factor at each point is given."""
+    unit = 4 * 1.380649e-23 * 290 * 100
+    density = unit * (np.asarray(factors, dtype=float) - 1)
+    path.write_text("".join(f" {f:.6e}  {np.sqrt(d):.9e}\n" for f, d in zip(grid, density)))
+
+
+@pytest.mark.parametrize("worst, best", [(0, 31), (31, 0)])
+def test_noise_band_worst_state_in_both_orders(run, worst, best):
+    post.TABLE.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+    grid = post.NOISE_GRID
+    for state, code in enumerate(STATE_CODES):
+        factors = np.full(len(grid), 2.0)
+        if state == worst:
+            # 10 at 55 GHz, outside the band, 4 at 64 GHz and 3 at 60 GHz
+            factors[0], factors[18], factors[10] = 10.0, 4.0, 3.0
+        if state == best:
+            factors[5] = 1.25
+        write_noise_sweep(run / f"noise_{code}.txt", factors)
+    figures = post.noise_band(run)
+    assert figures["nf_max_db"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["nf_band_max_db"] == pytest.approx(10 * np.log10(4), abs=1e-6)
+    assert figures["nf_centre_max_db"] == pytest.approx(10 * np.log10(3), abs=1e-6)
+    assert figures["nf_min_db"] == pytest.approx(10 * np.log10(1.25), abs=1e-6)
+
+
+def test_noise_band_fails_on_a_short_garbled_or_missing_sweep(run):
+    post.TABLE.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+    for code in STATE_CODES:
+        write_noise_sweep(run / f"noise_{code}.txt", np.full(len(post.NOISE_GRID), 2.0))
+    assert post.noise_band(run)["nf_max_db"] == pytest.approx(10 * np.log10(2), abs=1e-6)
+
+    path = run / f"noise_{STATE_CODES[9]}.txt"
+    write_noise_sweep(path, np.full(22, 2.0), grid=post.NOISE_GRID[:-1])
+    with pytest.raises(MeasurementError, match="23 points"):
+        post.noise_band(run)
+    write_noise_sweep(path, np.full(23, 2.0), grid=post.NOISE_GRID + 0.25e9)
+    with pytest.raises(MeasurementError, match="23 points"):
+        post.noise_band(run)
+    path.write_text(" 5.5e10 1.0e-9\n 5.55e10 x\n")
+    assert post.main(["noise_band", str(run)]) == 1
+    path.unlink()
+    with pytest.raises(MeasurementError):
+        post.noise_band(run)

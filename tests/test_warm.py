@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -43,3 +44,9 @@ def test_the_iteration_count_must_be_printed():
     assert warm.iterations("Total iterations = 321\n") == 321
     with pytest.raises(MeasurementError):
         warm.iterations("Total analysis time (seconds) = 2\n")
+
+
+@pytest.mark.parametrize("bench", warm.BENCHES)
+def test_every_noise_deck_and_only_those_run_without_klu(bench):
+    _, _, control = warm.split_deck(ROOT / "benches" / f"{bench}.sp")
+    assert bool(re.search(r"^\s*noise\s", control, re.M)) == (bench in warm.SPARSE)
