@@ -82,7 +82,7 @@ def draw_s11(frequency, curves, source, path):
         axes.plot(frequency / 1e9, row, color=colour, linewidth=0.8)
     axes.axhline(S11_LIMIT_DB, color="tab:red", linestyle="--", linewidth=0.8)
     spread = float((curves.max(axis=0) - curves.min(axis=0)).max())
-    axes.set_title(f"the states lie within {spread:.2f} dB of each other", fontsize=8)
+    axes.set_title(f"the states lie within {spread:.2g} dB of each other", fontsize=8)
     style(axes, "frequency (GHz)", "differential S11 (dB)")
     return save(fig, f"Input match of the {len(curves)} table states", source, path)
 
