@@ -401,3 +401,18 @@ Makefile tests inside make test
   Fix: the tests run make with --no-print-directory and without the parent's MAKELEVEL and
   MAKEFLAGS.
 
+
+Noise sweep wrote no spectrum
+  Cause: a .noise run over more than one frequency leaves the integrated noise as the current
+  plot, so the noise_band deck's wrdata found no inoise_spectrum and every code stopped with
+  an error. The 60 GHz deck never met it, because a one-point run leaves the spectrum current.
+  Fix: the deck selects noise1 before wrdata and ends each code with destroy all, so the plot
+  names start again at noise1.
+
+Common-mode gain above the differential gain
+  Cause: the lna, the sign stage's transconductor and the buffer are pseudo-differential, each
+  side with its own emitter inductor to ground, so a common-mode input is amplified as much as
+  a differential one. In the band bench Scc21 of the worst table state lies 1.8 to 3.0 dB
+  above Sdd21 at 60 GHz over the four corners, while Sdc21 stays about 50 dB below Sdd21.
+  Fix: none, and no row asks for one. A common-mode signal from the antenna feed reaches the
+  combiner with a little more gain than the differential one.
