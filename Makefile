@@ -12,8 +12,7 @@ COMMIT = $(or $(shell git describe --always --dirty 2>/dev/null),unknown)
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer
-.PHONY: macro model-params system-plots
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
