@@ -161,7 +161,7 @@ touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
 # the macro steered from -60 to 60 deg in 1 deg steps at tt on transistors, beside the model's
 # prediction; the record in doc/macro is committed
 # signoff sim exits 1 on a missed row, so a run that wrote no sweep is found by the writer
-MACRO_SOURCE = the macro bench at tt over every degree, schematic channels with the extracted rload, make macro
+MACRO_SOURCE = the macro bench at tt over every degree, schematic channels with the extracted rload, make macro on commit $(COMMIT)
 macro: $(VENV)/ready layout
 	rm -rf build/macro
 	-$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 0 -D macro_angles=sweep -D macro_jobs=$(JOBS) \

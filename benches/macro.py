@@ -13,6 +13,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so all see the same corner and the same dr
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -100,6 +101,7 @@ def arguments(argv):
 
 
 def main(argv):
+    started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", ""))
     try:
         angles, jobs = arguments(argv)
@@ -164,6 +166,10 @@ def main(argv):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    times = os.times()
+    print(f"# macro bench took {(time.monotonic() - started) / 60:.1f} minutes, "
+          f"{(times.children_user + times.children_system) / 60:.1f} minutes of ngspice, "
+          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}")
     np.savez(folder / "macro.npz", angles_deg=np.array(angles), frequency=frequency,
              transfers=np.array(transfers), model=np.array([predicted[list(s)].T for s in states]),
              codes=np.array([code_sets[state_sets.index(s)] for s in states]))

@@ -422,3 +422,17 @@ Common-mode gain above the differential gain
   above Sdd21 at 60 GHz over the four corners, while Sdc21 stays about 50 dB below Sdd21.
   Fix: none, and no row asks for one. A common-mode signal from the antenna feed reaches the
   combiner with a little more gain than the differential one.
+
+Macro start without the thermal nodes
+  Cause: each steering run of the macro bench starts its four channels from .nodeset lines
+  copied from the lone channel's operating point of each sign, 672 lines in all. ngspice scans
+  its node list for every .nodeset at each load while a nodeset is active, so the macro, with
+  four times the nodes and four times the nodesets, spent 14 of its 19 s at tt in matrix
+  load for 96 iterations over six operating points.
+  Attempts: with the 384 HBT thermal nodes left out, tt, ss_cold and ff_cold still solved
+  every operating point directly and the five steering runs at tt took 40 s in place of 100 s,
+  but at ss_hot 25 operating points fell back to dynamic gmin stepping and the runs took 393 s.
+  With the thermal nodes alone, or with them and the channels' pin nets, tt fell back to gmin
+  stepping too. Without KLU the full set took 29 s a run in place of 19 s.
+  Fix: every channel keeps the full set, thermal nodes included, and the deck drops its own
+  operating point before the AC runs, whose operating points are all it needs.
