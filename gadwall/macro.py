@@ -205,7 +205,7 @@ def plot_patterns(contents, path, source):
     axes.set_ylim(-30, 3)
     axes.set_xlabel("Arrival angle (deg)")
     axes.set_ylabel("Gain at 60 GHz against broadside (dB)")
-    axes.set_title(f"{source}\nsolid transistors, dashed model (they overlap within the line width)", fontsize=7)
+    axes.set_title(f"{source}\nsolid transistors, dashed model", fontsize=7)
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     figure.tight_layout()
