@@ -383,3 +383,69 @@ corner, and by trying every make target on a fresh clone as a user would.
        and the nominal line, the Makefile's targets run against a stand-in for signoff.
        ``make touchstone`` at tt wrote 64 files of 45 points in 20 s, and ``make channel``
        printed 2.50 deg.
+
+Cases from the four-channel macro
+---------------------------------
+
+The macro and its combiner were checked by running their benches at one corner at a time while
+they were built, and by planting the fault below in a copy. The macro's own rows are
+macro_agreement, macro_output_rl and macro_combiner_loss (macro bench), and combiner_split_db,
+combiner_split_deg, combiner_isolation, combiner_return_loss and tree_isolation (combiner
+bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR32
+     - serious
+     - The macro has five differential ports, ten single-ended pins, and ngspice 45 never
+       returns from .sp with ten or more ports, even on plain resistors.
+     - Each port is a real 50 ohm source a pin, one port is driven at a time in an AC run, and
+       the beam is the sum of the four paths with the plane wave's phase. The combiner tree is
+       measured the same way.
+     - macro bench (every corner) and combiner bench (tree_isolation), each with unit tests of
+       the wave ratios and of the pin order.
+   * - DR33
+     - serious
+     - The model has no combiner and four equal elements, so its pointing error can only be
+       held to the macro's if the combiner adds the same transfer to every path. An asymmetric
+       tree would move the beam on transistors and not in the model.
+     - The tree is binary and symmetric, so every channel sees the same electrical length to
+       the output. The model is built from the macro bench's own block runs at each corner.
+     - macro_agreement at every corner, and make macro over every degree at tt.
+   * - DR34
+     - minor
+     - Two combiner stages of 620 um at 1.1 dB/mm lose 1.36 dB in their lines alone, so the
+       combiner's loss beyond 6 dB sits 0.05 dB under its 1.5 dB budget at tt.
+     - None. The line loss is the higher of the hybrid's mode figures and is not eased.
+     - macro_combiner_loss at tt, and the macro bench's combiner_loss_db at every corner.
+   * - DR35
+     - minor
+     - A missing isolation resistor in one combiner leaves the broadside beam and the output
+       match untouched, because the even mode carries no current through the resistor, so
+       only an isolation figure sees it.
+     - The tree's isolation between every pair of channel ports has its own row.
+     - tree_isolation at tt and the planted fault combiner_isolation_open.
+   * - DR36
+     - minor
+     - Each steering run starts four channels from 672 .nodeset lines, and ngspice scans its
+       node list for every one at each load, so a run took 19 s at tt, 14 s of it in matrix
+       load. Leaving out the HBT thermal nodes sent ss_hot to gmin stepping (393 s for five
+       runs).
+     - The full set is kept and the deck drops its own operating point before the AC runs. The
+       bench runs once for each distinct set of states and prints its own minutes.
+     - The minutes line of the macro bench at every corner, which .ci/run prints.
+   * - DR37
+     - minor
+     - The lna, the sign transconductor and the buffer are pseudo-differential, and each half
+       of the combiner is a single-ended Wilkinson, so a common-mode signal from the feed
+       reaches the combiner port with about 2 dB more gain than the differential one.
+     - None. The mode conversion stays about 50 dB below the differential gain, and the
+       datasheet states the common-mode gain.
+     - The band bench's common-mode figures at every corner.
