@@ -12,7 +12,7 @@ COMMIT = $(or $(shell git describe --always --dirty 2>/dev/null),unknown)
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots switching
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
@@ -31,6 +31,7 @@ help:
 	@echo "make model-params writes the model's parameters at every corner into models/params"
 	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
+	@echo "make switching   times the phase settling after a code step at tt and writes doc/switching.rst"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
 test: unit layout signoff
@@ -167,6 +168,13 @@ macro: $(VENV)/ready layout
 	-$(SIGNOFF) sim $(CONFIG) macro --corner tt --samples 0 -D macro_angles=sweep -D macro_jobs=$(JOBS) \
 	  --out build/macro
 	$(PYTHON) -m gadwall.macro build/macro/spec/macro/tt doc/macro "$(MACRO_SOURCE)"
+
+# phase settling after the largest rtps step and the sign step, both ways, at tt; the record in
+# doc/switching.rst is committed
+switching: $(VENV)/ready layout
+	$(SIGNOFF) sim sweeps/switching.toml switching --samples 0 --out build/switching
+	$(PYTHON) -m gadwall.switching build/switching/spec/switching/tt tables/code_table.csv doc/switching.rst \
+	  "the switching bench at tt, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

@@ -436,3 +436,20 @@ Macro start without the thermal nodes
   stepping too. Without KLU the full set took 29 s a run in place of 19 s.
   Fix: every channel keeps the full set, thermal nodes included, and the deck drops its own
   operating point before the AC runs, whose operating points are all it needs.
+
+Code edge during the tone's start
+  Cause: the switching bench first stepped the code at 300 ps, 300 ps after its 60 GHz tone
+  began. At code 31 the output phase was still falling by about 0.3 degree per 100 ps at the
+  edge, so neither the phase before the step nor the step itself was known to better than the
+  settling tolerance of 1 degree.
+  Fix: the tone rises over 200 ps with a raised-cosine envelope and the edge starts at 500 ps.
+  A run at code 31 with no edge holds its phase within 0.01 degree from 400 ps to 3 ns, and the
+  measurement fails a record whose phase moves more than 0.25 degree in the 100 ps before the
+  edge.
+
+Settling time shifted by the demodulation ripple
+  Cause: the first demodulation averaged over a boxcar of two periods. While the phase moves,
+  a boxcar leaves a ripple at twice the tone, which moved the settling time of a synthetic
+  exponential (90 degrees, time constants of 50 to 400 ps) late by 1.4 to 2.2 ps.
+  Fix: a triangular window of two periods, two boxcars of one period in a row. The same cases
+  read late by 0.06 to 0.49 ps, the smoothing of the window itself.

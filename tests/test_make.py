@@ -183,3 +183,26 @@ def test_system_plots_run_the_sweep_at_typical_and_keep_the_plots_of_a_failed_ru
     if stub_exit == 0:
         assert "gadwall.wideband: no run folder build/system_plots/spec/touchstone/tt" in result.stderr
     assert earlier.read_text() == "earlier run\n"
+
+
+def test_switching_runs_its_own_configuration_at_typical(project):
+    result = make(project, "-n", "switching")
+    assert result.returncode == 0, result.stderr
+    (sim,) = [line for line in result.stdout.splitlines() if " sim " in line]
+    assert sim.split()[1:4] == ["sim", "sweeps/switching.toml", "switching"]
+    assert "--samples 0" in sim and "signoff/channel.toml" not in sim
+    assert "-m gadwall.switching" in result.stdout and "doc/switching.rst" in result.stdout
+    assert calls(project) == []
+
+
+@pytest.mark.parametrize("stub_exit", [0, 1])
+def test_switching_keeps_the_record_of_a_failed_run(project, stub_exit):
+    earlier = earlier_run(project, "doc/switching.rst")
+    (project / "tables").mkdir()
+    shutil.copy(ROOT / "tables" / "code_table.csv", project / "tables")
+    result = make(project, "switching", stub_exit=stub_exit)
+    assert result.returncode != 0
+    assert calls(project) == ["sim sweeps/switching.toml switching --samples 0 --out build/switching"]
+    if stub_exit == 0:
+        assert "gadwall.switching: build/switching/spec/switching/tt/command.log" in result.stderr
+    assert earlier.read_text() == "earlier run\n"
