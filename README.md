@@ -28,18 +28,33 @@ the cap corner. The chain's tilt then moves 1.7 dB from ss_hot to ff_cold.
  iref ---> bias --------+--+-- signdrv <-- sign    +-- code0..code4 (0 / vdd_drv)
 ```
 
+Four channels and a symmetric tree of three two-way Wilkinson combiners form the four-channel
+macro (circuit/macro.spice), with one 100 ohm differential output and the code, sign and
+reference pins of every channel brought out. Each half of a combiner is a single-ended
+Wilkinson of two quarter-wave 70.7 ohm lumped lines with the kit's rppd as its isolation
+resistor (models/wilkinson.spice).
+
+```
+ rfin0 --> channel0 --+
+                      +-- wilkinson --+
+ rfin1 --> channel1 --+               |
+                                      +-- wilkinson --> rfout_p/n (100 ohm)
+ rfin2 --> channel2 --+               |
+                      +-- wilkinson --+
+ rfin3 --> channel3 --+
+```
+
 ## Results
 
-Every figure below comes from `signoff sim signoff/channel.toml` with every channel bench at
-every corner and the rows' own mismatch samples, on commit 016c445: the channel with the
+Every figure below comes from `signoff sim signoff/channel.toml` with every bench of that
+configuration at every corner and the rows' own mismatch samples, on commit ee74f21: the channel with the
 extracted rload (its signing netlist from `make layout`) and the other blocks as schematics,
 on the committed table. signoff calls such a row "met on the schematic", because some cells of
 the run are schematics. The rows at each corner are nominal runs, and the RMS phase error also
 ran on 20 mismatch samples a corner, and S21 on 20 samples at ss_hot (row s21_mismatch, 9.66
 to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner only. The whole
-sign-off that .ci/run ran on a clean clone of commit 2b25361, with an empty HOME on two cores,
-gave the same 183 figures and took 19 minutes. doc/datasheet.md gives the same figures with the
-model's and the array prediction's.
+channel's figures are equal to those of the earlier run on commit 016c445. doc/datasheet.md gives the same figures with the model's, the array
+prediction's and the macro's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -58,6 +73,11 @@ model's and the array prediction's.
 | RMS phase error 57 to 64 GHz (stretch) | at most 9 deg | 6.66 deg | 11.0 deg | 9.24 deg | 7.14 deg |
 | input P1dB at 60 GHz (stretch) | at least -25 dBm | -18.9 dBm | | | |
 | model against transistors, RMS phase error | at most 1.5 deg | 0.05 deg | 0.08 deg | 0.07 deg | 0.07 deg |
+| macro, model against transistors on pointing error at 60 GHz | at most 0.5 deg | 0.056 deg | 0.056 deg | 0.056 deg | 0.058 deg |
+| macro, combiner port return loss, 57 to 64 GHz | at least 10 dB | 16.9 dB | 16.0 dB | 15.6 dB | 17.7 dB |
+| macro, combiner loss beyond the ideal 6 dB at 60 GHz | at most 1.5 dB at tt | 1.45 dB | 1.44 dB | 1.44 dB | 1.45 dB |
+| macro, pointing error at 60 GHz, worst of five angles | | 1.95 deg | 3.69 deg | 3.05 deg | 2.11 deg |
+| macro, coherent gain at broadside, 60 GHz | | 22.6 dB | 17.0 dB | 21.7 dB | 27.0 dB |
 
 The widest gap of the 64 codes is held to 11.25 degrees at tt only (function_tt), where the
 table is made. The other corners are printed by the gap_corners row, a stretch row of the
@@ -101,6 +121,16 @@ common phase, which sets the pointing error between elements, spreads by 4.1 deg
 draws against 2.4 degrees over the 20 transistor samples, so the pointing prediction is
 pessimistic; the cause of the wider spread is not found.
 
+The macro bench steers the four-channel macro on transistors at -60, -30, 0, 30 and 60
+degrees at every corner. It drives each antenna port in turn in an AC run and forms the beam
+from the four paths to the combiner port, because ngspice's .sp analysis never returns with ten
+or more ports, and builds the model from its own block runs at the same corner. The model's
+pointing error agrees with the transistors' within 0.06 degrees at 60 GHz at every corner and
+within 0.13 degrees from 57 to 64 GHz. The combiner loses 1.45 dB beyond the ideal 6 dB, almost
+all of it in its two stages of 620 um lines at 1.1 dB/mm, and its port returns at least
+15.6 dB. `make macro` steers it over every degree at tt (doc/macro): the worst pointing error of
+four equal channels is 2.34 degrees at 60 GHz on transistors and 2.39 in the model.
+
 The RTPS range is set by how near the resonant load comes to 50 ohm, that is by the bank's
 conductance and the equalizer, and not by the drawn bank's fixed capacitance. The schematic
 load spans 195.3 degrees at tt with a loss swing of 7.6 dB, and the extracted one 170.8
@@ -118,7 +148,8 @@ printed as unmet in signoff/pending.
 The planted faults of tests/faults are caught in that sign-off: the quad bases tied in
 signdrv (s21 at -25.0 dB at ss_hot), bit 4 of rload on bit 3's driver, drawn and in the
 schematic alike so that LVS still matches (function_tt at 107.0 degrees, and bank_weights at
-2.0), and an unconnected unit varactor in the layout (LVS of signoff/rload.toml). The table comes from the codes bench at tt with the extracted rload
+2.0), an unconnected unit varactor in the layout (LVS of signoff/rload.toml), and one
+first-level combiner of the macro built without its isolation resistors (tree_isolation). The table comes from the codes bench at tt with the extracted rload
 (`make table`): RMS phase error 2.46 degrees and RMS gain error 1.08 dB at tt.
 doc/failures.rst gives each design failure with its cause and the attempts, and
 signoff/pending lists every row and part that is still open.
@@ -172,6 +203,10 @@ Both make the Python environment in .venv from requirements.txt first. Other tar
 | `make picture` | redraws doc/rload_layout.png |
 | `make array` | runs the model bench with 20 mismatch samples at `ARRAY_CORNER` (tt by default) and writes the mismatch spread and the array prediction into doc/array |
 | `make plots` | runs `make channel` and draws the datasheet's curves into doc/plots |
+| `make macro` | steers the four-channel macro over every degree from -60 to 60 at tt on transistors, beside the model, and writes doc/macro (27 minutes of ngspice at tt, `JOBS` runs at once) |
+| `make switching` | times the phase settling after the largest RTPS step and the sign step at tt and writes doc/switching.rst |
+| `make system-plots` | draws S11, the noise figure and the phase of the 32 states from 55 to 66 GHz at tt into doc/plots |
+| `make model-params` | runs the model bench at every corner and writes the model's parameters into models/params |
 | `make touchstone` | writes a four-port Touchstone file of each of the 64 codes, 55 to 66 GHz in 0.25 GHz steps, at `TOUCHSTONE_CORNER` (tt by default) into build/touchstone/CORNER |
 
 Plain `make` lists the targets. `make channel` prints, under its table, the nominal RMS phase
@@ -179,10 +214,11 @@ error of the states bench at tt, because the rms_phase row runs on mismatch samp
 `make array` and `make touchstone` refuse a corner that signoff/corners.toml does not name
 before anything runs or is emptied.
 
-The code table, doc/crossings.rst, doc/equalizer.rst, doc/array, doc/plots and the layout
-picture are generated files, committed with their generators (gadwall/table.py,
-gadwall/crossings.py, gadwall/equalizer.py, gadwall/elements.py with gadwall/array.py,
-gadwall/plots.py, layout/picture.py).
+The code table, doc/crossings.rst, doc/equalizer.rst, doc/array, doc/plots, doc/macro,
+doc/switching.rst, models/params and the layout picture are generated files, committed with
+their generators (gadwall/table.py, gadwall/crossings.py, gadwall/equalizer.py,
+gadwall/elements.py with gadwall/array.py, gadwall/plots.py and gadwall/wideband.py,
+gadwall/macro.py, gadwall/switching.py, gadwall/params.py, layout/picture.py).
 
 ## Tools
 
@@ -214,13 +250,13 @@ the simulator at tt.
 
 | path | contents |
 |---|---|
-| circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel) |
-| models/ | lumped models outside the drawn core: the coupled-line hybrid and the inductors (Q of 15 at 60 GHz) |
-| benches/ | ngspice testbenches, one a bench of signoff/channel.toml; warm.py, which runs the states, codes, band, noise, stability and touchstone decks with each sign started from its own solution, and the band bench's chain deck (chain.sp); the kick bench (kick.py with its deck and includes), the P1dB command bench, and the model bench (model.py) with its block decks (model_bank.sp, and model_stages.sp, whose lna, sign stage and buffer share one bias) |
+| circuit/ | one hand-written subcircuit a block: bias, lna, sign, signdrv, rload, buffer, and the levels above (rtps with its tank, channel, and the macro with its combiner tree) |
+| models/ | lumped models outside the drawn core: the coupled-line hybrid, the inductors (Q of 15 at 60 GHz) and the Wilkinson combiner; the model's parameters of every corner (params/, generated) |
+| benches/ | ngspice testbenches, one a bench of signoff/channel.toml; warm.py, which runs the states, codes, band, noise, stability and touchstone decks with each sign started from its own solution, and the band bench's chain deck (chain.sp); the kick bench (kick.py with its deck and includes), the P1dB command bench, and the model bench (model.py) with its block decks (model_bank.sp, and model_stages.sp, whose lna, sign stage and buffer share one bias); the macro bench (macro.py with macro.sp), the combiner bench, the switching bench (switching.py with its deck) and the noise_band deck |
 | layout/ | the rload layout script, the netlist it signs off with, the wiring row's bench and the picture |
-| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts; the channel model (model.py), its mismatch draws (elements.py), the array prediction (array.py), the equalizer record (equalizer.py), the plots, the Touchstone writer and the corner check |
+| gadwall/ | measurements on scikit-rf: four-port reading, mixed mode, code table, phase and gain errors, flatness, mu, noise figure, rtps figures, the crossings table, the operating-point starts; the channel model (model.py), its mismatch draws (elements.py), the array prediction (array.py), the equalizer record (equalizer.py), the plots, the Touchstone writer and the corner check; the macro's figures and record (macro.py), the closed-form Wilkinson (wilkinson.py) and the combiner figures (combiner.py), the settling time (switching.py), the wideband curves (wideband.py) and the parameter files (params.py) |
 | tables/ | the code table (generated) |
 | signoff/ | the two sign-off configurations, the locked limits and corners, and the pending list |
-| sweeps/ | the configuration of the crossing runs, which the sign-off does not run |
+| sweeps/ | configurations that the sign-off does not run: the crossings, the wideband curves (plots.toml) and the switching bench, each at its own corners |
 | tests/ | unit tests of gadwall with their cases in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet, the design review, the design failures, the crossings, the equalizer sweep, the records of the range attempts (doc/range), the array prediction, the curves and the layout picture |
+| doc/ | the datasheet, the design review, the design failures, the crossings, the equalizer sweep, the records of the range attempts (doc/range), the array prediction, the macro's record, the switching record, the curves, the model example and the layout picture |

@@ -5,14 +5,16 @@ two-stage differential HBT LNA amplifies the antenna signal, and its second stag
 its output current for 0 or 180 degrees. A differential reflection-type phase shifter (RTPS)
 with two 5-bit digital varactor loads adds up to about 170 degrees, and a cascode buffer drives
 the 100 ohm differential port of the array combiner. A fixed code table maps 32 states, 11.25
-degrees apart, onto the 64 codes of the five code bits and the sign bit.
+degrees apart, onto the 64 codes of the five code bits and the sign bit. Four channels and a
+tree of Wilkinson combiners form the four-channel macro.
 
 Every figure below names the run that made it and whether it comes from the transistors or
 the model. Transistor figures are from the channel with the extracted rload (both loads of the
 RTPS) and the other blocks as schematics with estimated wire loads. The sign-off run is
-`signoff sim signoff/channel.toml` with every channel bench at every corner and the rows' own
-mismatch samples, on commit 016c445. The hybrid and the inductors are lumped
-models (coupled lines of 240 and 42 ohm even and odd mode, 620 um, and a Q of 15).
+`signoff sim signoff/channel.toml` with every bench of that configuration at every corner and
+the rows' own mismatch samples, on commit ee74f21. The hybrid, the inductors and the
+combiner's lines are lumped models (coupled lines of 240 and 42 ohm even and odd mode, 620 um,
+a Q of 15, and 70.7 ohm lines of 620 um at 1.1 dB/mm).
 
 ## Pins
 
@@ -23,11 +25,12 @@ models (coupled lines of 240 and 42 ohm even and odd mode, 620 um, and a Q of 15
 | code0 to code4 | input | 0 or vdd_drv | RTPS code, code4 is the MSB, a 1 sets its varactors to C_max |
 | sign | input | 0 or vdd_drv | a 1 adds 180 degrees |
 | iref | input | 100 uA into the pin | reference current, the pin sits at 0.80 to 0.92 V |
-| vdd | supply | 1.5 V +-5 % | HBT stages and bias |
-| vdd_drv | supply | 1.2 V +-10 % | varactor drivers, sign steering and the varactor gate bias |
+| vdd | supply | 1.5 V +-5 % | HBT stages, bias and the varactor gate bias (0.73 vdd) |
+| vdd_drv | supply | 1.2 V +-10 % | varactor drivers and sign steering |
 | vss | supply | 0 V | ground and substrate |
 
-The code pins are static. Each was driven through 1 kohm in every bench.
+The code pins are static in every bench but the switching bench, and each was driven through
+1 kohm. The phase settles within 2 ns of a code edge (System use).
 
 ## Operating conditions
 
@@ -168,6 +171,223 @@ the draw of largest magnitude and the mean over the draws at each steering angle
 
 ![gain loss](array/loss.png)
 
+## Four-channel macro
+
+circuit/macro.spice holds four channels and a binary tree of three two-way differential
+Wilkinson combiners (combiner4), so every channel port sees the same electrical length to the
+100 ohm output. Each channel keeps its own reference pin and its own code and sign pins.
+
+```
+ rfin0 --> channel0 --+
+                      +-- wilkinson --+
+ rfin1 --> channel1 --+               |
+                                      +-- wilkinson --> rfout_p/n (100 ohm)
+ rfin2 --> channel2 --+               |
+                      +-- wilkinson --+
+ rfin3 --> channel3 --+
+```
+
+| pin | function |
+|---|---|
+| rfin0_p/n to rfin3_p/n | antenna inputs, 100 ohm differential, element 0 to 3 at half a wavelength |
+| rfout_p, rfout_n | combiner port, 100 ohm differential |
+| chK_code0 to chK_code4, chK_sign | code and sign pins of channel K, as the channel's |
+| iref0 to iref3 | reference current of each channel, 100 uA |
+| vdd, vdd_drv, vss | shared supplies |
+
+Each half of a two-way combiner is a single-ended Wilkinson of two quarter-wave 70.7 ohm lines
+(620 um at the hybrid's phase velocity, 1.1 dB/mm, the higher of the hybrid's mode losses)
+with the kit's rppd (w 2 um, l 0.5 um, about 100 ohm) as the isolation resistor. The lines are
+the lumped model of models/wilkinson.spice. The combiner bench measures the two-way combiner
+by .sp between six 50 ohm ports and holds it to the closed-form Wilkinson with the same lossy
+lines and an ideal resistor. The tree has ten pins, more than .sp takes, so it is driven
+through a 50 ohm source a pin, one pin an AC run. From the sign-off run (tt, lumped lines with
+the kit's rppd):
+
+| figure | limit | tt |
+|---|---|---|
+| split at 60 GHz, sum to each branch | | -3.731 dB, -90.14 deg |
+| closed-form lossy Wilkinson at 60 GHz | | -3.731 dB, -90.00 deg |
+| split against the closed form, worse branch | at most 0.1 dB and 1 deg | 0.0006 dB, 0.14 deg |
+| isolation between the branch ports, 57 to 64 GHz | at least 15 dB | 27.1 dB (31.2 dB at 60 GHz) |
+| return loss, lowest of the three ports, 57 to 64 GHz | at least 10 dB | 27.8 dB |
+| tree, isolation between channel ports, lowest pair, 57 to 64 GHz | at least 15 dB | 26.8 dB |
+| tree, loss beyond the ideal 6.02 dB at 60 GHz | | 1.45 dB |
+
+The macro is small-signal linear, so its beam comes from superposition. The macro bench
+(benches/macro.py) sets the four channels to the states of a steering angle, chosen from the
+60 GHz table by the rule of gadwall.array, and drives each antenna port in turn through its
+100 ohm source in an AC run from 57 to 64 GHz, then the combiner port. The four transfers to
+the combiner port, weighted with a plane wave's phase at half-wavelength spacing, give the
+array factor at any arrival angle. The same bench builds the model from its own block runs at
+that corner and predicts the pointing error of the same states with four equal elements. Each
+channel starts from the lone channel's operating point of its sign. From the sign-off run, at
+steering -60, -30, 0, 30 and 60 degrees (transistors, extracted rload):
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| pointing error at 60 GHz, worst | | 1.95 deg | 3.69 deg | 3.05 deg | 2.11 deg |
+| the model's prediction of it | | 2.01 deg | 3.74 deg | 3.10 deg | 2.07 deg |
+| model against transistors, largest difference at 60 GHz | at most 0.5 deg | 0.056 deg | 0.056 deg | 0.056 deg | 0.058 deg |
+| the same, 57 to 64 GHz | | 0.11 deg | 0.10 deg | 0.10 deg | 0.13 deg |
+| pointing error 57 to 64 GHz, worst | | 6.24 deg | 9.26 deg | 7.92 deg | 3.53 deg |
+| gain loss against ideal elements at 60 GHz, worst | | 0.10 dB | 0.16 dB | 0.12 dB | 0.09 dB |
+| the same, 57 to 64 GHz | | 0.25 dB | 0.42 dB | 0.32 dB | 0.17 dB |
+| coherent gain at broadside, 60 GHz | | 22.6 dB | 17.0 dB | 21.7 dB | 27.0 dB |
+| channel S21 of the broadside state, 60 GHz | | 18.0 dB | 12.5 dB | 17.1 dB | 22.4 dB |
+| combiner loss beyond the ideal 6 dB | at most 1.5 dB at tt | 1.45 dB | 1.44 dB | 1.44 dB | 1.45 dB |
+| isolation between channel outputs through the combiner | | 25.8 dB | 26.8 dB | 27.1 dB | 24.1 dB |
+| combiner port return loss, 57 to 64 GHz | at least 10 dB | 16.9 dB | 16.0 dB | 15.6 dB | 17.7 dB |
+
+The pointing errors here are those of four equal channels, so they come from the table's
+quantisation and the states' own phase and gain errors, with no mismatch. The coherent gain is
+the combiner port's output with all four ports driven in phase, against the power of one port.
+The isolation between channel outputs is the voltage at another channel's output against the
+driven channel's own, so it includes the load that each channel's output presents.
+
+`make macro` steers the macro over every degree from -60 to 60 degrees at tt on transistors
+(99 distinct sets of states, 27 minutes of ngspice) and writes doc/macro. Its worst
+pointing error is 2.34 degrees at 60 GHz against the model's 2.39 degrees, and the two differ by
+at most 0.056 degrees at 60 GHz and 0.11 degrees from 57 to 64 GHz (doc/macro/macro.md, `make
+macro` on commit d5e2822). The plot shows the pattern at five steering angles at 60 GHz,
+each normalised to its own broadside peak, transistors solid and model dashed. The two overlap
+within the line width.
+
+![macro pattern](macro/pattern.png)
+
+## System use
+
+### Supplies
+
+Supply currents of one channel from the power bench, the mean over its 20 ns transient through
+codes 0, 31, 63 and 32 (`signoff sim signoff/channel.toml power` at the four corners on commit
+abdab0c, transistors with the extracted rload). The power row holds tt only. The macro draws
+four times these.
+
+| supply | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| vdd | 34.8 mA | 34.7 mA | 34.1 mA | 34.9 mA |
+| vdd_drv, mean with four code changes | 0.11 mA | 0.07 mA | 0.08 mA | 0.16 mA |
+| iref (into the pin) | 0.1 mA | 0.1 mA | 0.1 mA | 0.1 mA |
+| power, worst code | 54.0 mW | 50.5 mW | 49.9 mW | 57.2 mW |
+
+### Combiner port
+
+The band bench prints the channel's output match, reverse isolation and common-mode response at
+every corner from the 32 table states, in mixed mode with the differential port at 100 ohm and
+the common-mode port at 25 ohm (sign-off run, transistors). No row gates them.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| output return loss, lowest over 57 to 64 GHz | 14.3 dB | 13.0 dB | 12.6 dB | 15.2 dB |
+| reverse isolation, lowest -20 log\|Sdd12\| over 57 to 64 GHz | 133.6 dB | 124.3 dB | 128.5 dB | 143.5 dB |
+| common-mode rejection at 60 GHz, lowest 20 log\|Sdd21/Scc21\| | -2.6 dB | -1.9 dB | -1.8 dB | -3.0 dB |
+| mode conversion at 60 GHz, lowest 20 log\|Sdd21/Sdc21\| | 50.6 dB | 51.6 dB | 51.3 dB | 49.8 dB |
+
+The common-mode rejection is negative at every corner. The lna, the sign stage's
+transconductor and the buffer are pseudo-differential, each side with its own emitter inductor
+to ground, so a common-mode signal at the input reaches the output with 1.8 to 3.0 dB more gain
+than a differential one. Each half of the combiner is a single-ended Wilkinson and passes it
+too. Conversion between the modes stays about 50 dB below the differential gain. The reverse
+isolation is that of the schematic, with no substrate or supply coupling.
+
+### Code switching
+
+The output phase settles within 1 degree of its new value 1.6 to 2.0 ns after an RTPS code step
+and about 1.0 ns after a sign step (`make switching` on commit a353de9, doc/switching.rst,
+transient at tt on the schematic channel with the extracted rload). A 60 GHz tone of -40 dBm
+came from the 100 ohm differential source, and every code pin was driven through 1 kohm from a
+25 ps ramp, the transition of the kit's sg13g2_buf_2 into 1 fF at 1.2 V. The time is counted
+from the 50 % point of the code edge. The RTPS step joins the two table states of one sign
+whose target phases lie furthest apart, and the sign step toggles the sign bit with the RTPS
+code held.
+
+| step | states | codes | phase step | settling time |
+|---|---|---|---|---|
+| RTPS | 2 to 19 | 35 to 63 | -159.7 deg | 2.00 ns |
+| RTPS | 19 to 2 | 63 to 35 | 159.7 deg | 1.64 ns |
+| sign | 2 to 18 | 35 to 3 | 180.1 deg | 1.02 ns |
+| sign | 18 to 2 | 3 to 35 | 180.1 deg | 1.04 ns |
+
+The phase steps agree with the codes bench within 0.07 degree. The RTPS step is the slower
+one, because the switched varactors kick their shared gate bias by up to 137 mV, and the kick
+decays through the bias divider and its bypass cap with a time constant of 1.3 to 1.5 ns. The
+sign step is set by the quad's base nodes, which slew through their feed resistors.
+
+### Curves from 55 to 66 GHz
+
+Transistors with the extracted rload at tt, from `make system-plots` on commit eb099ce. The
+S-parameters are those of the touchstone bench (0.25 GHz steps) and the noise figure comes from
+the noise_band bench (0.5 GHz steps), both run from sweeps/plots.toml, which holds the tt
+corner only and is not part of the sign-off. Each table state keeps its 60 GHz code over the
+sweep.
+
+![input match](plots/wideband_s11.png)
+
+![noise figure](plots/wideband_noise.png)
+
+![phase](plots/wideband_phase.png)
+
+| figure, tt | 55 GHz | 57 GHz | 60 GHz | 64 GHz | 66 GHz |
+|---|---|---|---|---|---|
+| differential S11, worst state | -12.3 dB | -13.6 dB | -15.7 dB | -18.2 dB | -18.7 dB |
+| RMS phase error with the 60 GHz table | 11.4 deg | 6.66 deg | 2.46 deg | 5.79 deg | 8.76 deg |
+| lowest S21 of the 32 states | 14.8 dB | 15.1 dB | 15.6 dB | 15.9 dB | 15.9 dB |
+| noise figure, worst state | 3.68 dB | 3.63 dB | 3.60 dB | 3.64 dB | 3.69 dB |
+
+The input match hardly depends on the state, and the 32 curves lie within 0.0013 dB of each
+other. The phase plot shows each state against state 0, so the channel's common delay drops
+out. The macro's pattern is under Four-channel macro.
+
+### Absolute maximum ratings
+
+These are the kit's own limits of the devices that the channel uses, from its process
+specification (SG13G2 Process Specification, Rev. 1.2) and the header comments and
+safe-operating-area parameters of its ngspice model cards. They are the kit's figures, not
+ratings measured on the channel.
+
+| device and limit | kit figure | where the kit gives it | pins of the channel it limits |
+|---|---|---|---|
+| npn13G2, collector-emitter breakdown, base open (BVCEO) | 1.4 V minimum, 1.6 V target | process specification, section 3.1 | vdd, and rfout_p/n, whose swing appears on the buffer collectors |
+| npn13G2, collector-base breakdown (BVCBO) | 3.8 V minimum, 4.8 V target | process specification, section 3.1 | vdd |
+| npn13G2, emitter-base breakdown (BVEBO) | 1.0 V minimum, 1.6 V target | process specification, section 3.1 | rfin_p/n, whose negative peaks reverse-bias the lna input junctions through the dc blocks, and iref |
+| npn13G2, collector current | 3.5 mA for each 0.07 x 0.9 um emitter | process specification, section 3.1 | iref, which sets every stage current in proportion (0.41 to 0.51 mA an emitter at 100 uA, tt) |
+| npn13G2 model card | vce_max 1.6 V, vbe_max 1.6 V, vbc_max 5.1 V, valid from 0.4 to 2.0 V of V_CE and -40 to 125 C | ngspice model card of the npn13G2 | vdd |
+| sg13_lv nMOS and pMOS, gate voltage | V_GS at most 1.65 V at 125 C | process specification, sections 2.1 and 2.2 | code0 to code4, sign, vdd_drv, and vdd through the varactor gate bias (0.73 vdd), whose sum with the RF swing the gate_peak row holds to 1.32 V |
+| sg13_lv nMOS, drain-source breakdown (BVDSS) | 2.0 V minimum, 2.7 V target | process specification, section 2.1 | vdd_drv, and vdd on the bias mirrors |
+| sg13_lv pMOS, drain-source breakdown (BVDSS) | 2.2 V minimum, 2.9 V target | process specification, section 2.2 | vdd_drv, and vdd on the bias mirrors |
+| sg13_lv model cards | 1.5 V drain-source in the header, 1.6 V between every terminal pair | ngspice model cards of the lv MOS | vdd_drv, the code pins, and vdd on the bias mirrors and the varactor gates |
+| cap_cmim, breakdown (BVMIM) | 15 V minimum, 23 V target | process specification, section 2.12 | every rf pin, each behind a MIM dc block, and vdd through its decoupling |
+| rppd, current density | 1.2 mA per um of width, 11 years at 105 C | process specification, section 2.8 | vdd and iref, through the bias, load and gate-bias resistors (no voltage limit is documented on this machine) |
+| temperature | coefficients extracted from -40 to 125 C, HBT model valid over the same range | process specification, section 1.2, and the npn13G2 model card | the whole channel (no junction or storage limit is documented on this machine) |
+| electrostatic discharge | not rated | the layout rules (SG13G2 Layout Rules, Rev. 0.4, section 6.8) refer to ESD documents that are not on this machine | every pin, because the channel has no ESD protection |
+
+At ff_cold vdd reaches 1.575 V, above the lowest BVCEO (1.4 V) and the 1.5 V of the lv MOS
+model header, so no npn13G2 with an open base and no lv MOS may take the whole of vdd. No bench
+of the project compares the operating voltages of the devices with these ratings. The closest
+figures are the gate_peak row (1.284 V at -25 dBm in at ff_cold against 1.32 V) and the
+headroom rows, which bound V_CE from below only. The kit gives no input power rating.
+
+### The model from Python
+
+The model's parameters at every corner are committed in models/params (tt.json, ss_hot.json,
+ss_cold.json and ff_cold.json, about 9 kB each), so that the model and the array prediction
+run without the sign-off. `make model-params` runs the model bench at the four corners and
+writes each corner's saved model with every number rounded to six significant digits, which
+moves the phase of any code by at most 0.0005 degree and its gain by 0.0001 dB (block runs with
+the extracted rload, `make model-params` on commit d6bfe0a). The parameters load with
+`gadwall.model.load_saved`. doc/model_example.py builds the model of a corner, prints one table
+state at 60 GHz and steers four such channels with gadwall.array:
+
+    $ python3 doc/model_example.py tt 5 30
+    tt, state 5 (target 59.20 deg) is code 27 (sign 0, rtps code 27)
+    phase 61.27 deg, gain 16.10 dB, noise figure 3.54 dB at 60 GHz
+    steered to 30 deg on states 0 24 16 8: pointing error -0.53 deg, gain loss 0.10 dB
+
+The phase printed is the absolute phase of S21, which differs from the state's target by the
+channel's common phase. The four elements of the example are alike, so the pointing error and
+gain loss come from the states' own errors, as in the macro bench.
+
 ## Curves
 
 Transistors with the extracted rload at tt, from `make plots` on commit fbef008 (the codes,
@@ -184,5 +404,8 @@ band and states benches).
 `make touchstone` writes a four-port Touchstone file (in_p, in_n, out_p, out_n at 50 ohm, 55 to
 66 GHz in 0.25 GHz steps, with a point at 60 GHz) for each of the 64 codes at the corner given
 by `TOUCHSTONE_CORNER` (tt by default) into build/touchstone/CORNER, with an index of the table
-states. Its bench starts each sign from its own operating point, as the channel benches do. The code table itself is tables/code_table.csv, and its state numbers, codes and
-target phases are the ones every figure above uses.
+states. Its bench starts each sign from its own operating point, as the channel benches do.
+The code table itself is tables/code_table.csv, and its state numbers, codes and target phases
+are the ones every figure above uses. The model's parameters of every corner are in
+models/params, and doc/macro/pointing.csv gives the macro's pointing error and gain loss at
+every steering degree, transistors beside the model.
