@@ -121,15 +121,16 @@ common phase, which sets the pointing error between elements, spreads by 4.1 deg
 draws against 2.4 degrees over the 20 transistor samples, so the pointing prediction is
 pessimistic; the cause of the wider spread is not found.
 
-The macro bench steers the four-channel macro on transistors at -60, -30, 0, 30 and 60
-degrees at every corner. It drives each antenna port in turn in an AC run and forms the beam
-from the four paths to the combiner port, because ngspice's .sp analysis never returns with ten
-or more ports, and builds the model from its own block runs at the same corner. The model's
-pointing error agrees with the transistors' within 0.06 degrees at 60 GHz at every corner and
-within 0.13 degrees from 57 to 64 GHz. The combiner loses 1.45 dB beyond the ideal 6 dB, almost
-all of it in its two stages of 620 um lines at 1.1 dB/mm, and its port returns at least
-15.6 dB. `make macro` steers it over every degree at tt (doc/macro): the worst pointing error of
-four equal channels is 2.34 degrees at 60 GHz on transistors and 2.39 in the model.
+The macro bench steers the four-channel macro on transistors at -60, -30, 0, 30 and 60 degrees
+at every corner. It drives each antenna port in turn in an AC run and forms the beam from the
+four paths to the combiner port, because ngspice's .sp analysis never returns with ten or more
+ports, and builds the model from its own block runs at the same corner. The model's pointing
+error agrees with the transistors' within 0.06 degrees at 60 GHz at every corner and within
+0.13 degrees from 57 to 64 GHz. The combiner loses 1.45 dB beyond the ideal 6 dB, almost all of
+it in its two stages of 620 um lines at 1.1 dB/mm, and its port returns at least 15.6 dB. `make
+macro` steers it over every degree at tt (doc/macro, `make macro` on commit d5e2822): the worst
+pointing error of four equal channels is 2.34 degrees at 60 GHz on transistors and 2.39 in the
+model.
 
 The RTPS range is set by how near the resonant load comes to 50 ohm, that is by the bank's
 conductance and the equalizer, and not by the drawn bank's fixed capacitance. The schematic
