@@ -47,14 +47,17 @@ resistor (models/wilkinson.spice).
 ## Results
 
 Every figure below comes from `signoff sim signoff/channel.toml` with every bench of that
-configuration at every corner and the rows' own mismatch samples, on commit ee74f21: the channel with the
-extracted rload (its signing netlist from `make layout`) and the other blocks as schematics,
-on the committed table. signoff calls such a row "met on the schematic", because some cells of
-the run are schematics. The rows at each corner are nominal runs, and the RMS phase error also
-ran on 20 mismatch samples a corner, and S21 on 20 samples at ss_hot (row s21_mismatch, 9.66
-to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner only. The whole
-channel's figures are equal to those of the earlier run on commit 016c445. doc/datasheet.md gives the same figures with the model's, the array
-prediction's and the macro's.
+configuration at every corner and the rows' own mismatch samples, on commit ee74f21: the
+channel with the extracted rload (its signing netlist from `make layout`) and the other blocks
+as schematics, on the committed table. signoff calls such a row "met on the schematic", because
+some cells of the run are schematics. The rows at each corner are nominal runs, and the RMS
+phase error also ran on 20 mismatch samples a corner, and S21 on 20 samples at ss_hot (row
+s21_mismatch, 9.66 to 10.31 dB against 6 dB). An empty cell marks a row that runs at one corner
+only. The channel's figures are equal to those of the earlier run on commit 016c445. The whole
+sign-off that .ci/run ran on a clean clone of commit 5393ccf, with an empty HOME on two cores,
+gave the same 197 figures and took 24 minutes, of which the macro bench took 1.6 to 1.8 minutes
+a corner. doc/datasheet.md gives the same figures with the model's, the array prediction's and
+the macro's.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -150,7 +153,8 @@ The planted faults of tests/faults are caught in that sign-off: the quad bases t
 signdrv (s21 at -25.0 dB at ss_hot), bit 4 of rload on bit 3's driver, drawn and in the
 schematic alike so that LVS still matches (function_tt at 107.0 degrees, and bank_weights at
 2.0), an unconnected unit varactor in the layout (LVS of signoff/rload.toml), and one
-first-level combiner of the macro built without its isolation resistors (tree_isolation). The table comes from the codes bench at tt with the extracted rload
+first-level combiner of the macro built without its isolation resistors (tree_isolation at
+7.23 dB against 15 dB). The table comes from the codes bench at tt with the extracted rload
 (`make table`): RMS phase error 2.46 degrees and RMS gain error 1.08 dB at tt.
 doc/failures.rst gives each design failure with its cause and the attempts, and
 signoff/pending lists every row and part that is still open.

@@ -12,7 +12,8 @@ Every figure below names the run that made it and whether it comes from the tran
 the model. Transistor figures are from the channel with the extracted rload (both loads of the
 RTPS) and the other blocks as schematics with estimated wire loads. The sign-off run is
 `signoff sim signoff/channel.toml` with every bench of that configuration at every corner and
-the rows' own mismatch samples, on commit ee74f21. The hybrid, the inductors and the
+the rows' own mismatch samples, on commit ee74f21, and the whole sign-off of .ci/run on
+commit 5393ccf gave the same figures. The hybrid, the inductors and the
 combiner's lines are lumped models (coupled lines of 240 and 42 ohm even and odd mode, 620 um,
 a Q of 15, and 70.7 ohm lines of 620 um at 1.1 dB/mm).
 
