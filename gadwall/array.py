@@ -289,7 +289,6 @@ def plot(path, angles, frequency, worst, mean, label, source):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     figure, axes = plt.subplots(figsize=(6.0, 3.5), dpi=100)
     for point, colour in zip(REPORTED, ("tab:blue", "tab:green", "tab:red")):
@@ -304,6 +303,13 @@ def plot(path, angles, frequency, worst, mean, label, source):
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.legend(fontsize=7, ncol=3)
     figure.tight_layout()
+    save_indexed(figure, path)
+
+
+def save_indexed(figure, path):
+    """Write a pyplot figure as a PNG of 64 indexed colours and close it."""
+    import matplotlib.pyplot as plt
+    from PIL import Image
 
     # an indexed palette keeps a busy plot under 100 kB, where matplotlib's own RGBA does not
     buffer = io.BytesIO()

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .array import BAND, CENTRE, TOLERANCE, array_factor, gain_loss_db, pointing_error
+from .array import BAND, CENTRE, TOLERANCE, array_factor, gain_loss_db, pointing_error, save_indexed
 from .spdata import read_vectors
 
 ELEMENTS = 4
@@ -180,12 +180,9 @@ def write_record(contents, folder, source):
 
 
 def plot_patterns(contents, path, source):
-    import io
-
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from PIL import Image
 
     frequency, angles = contents["frequency"], list(contents["angles_deg"])
     centre = centre_index(frequency)
@@ -209,14 +206,7 @@ def plot_patterns(contents, path, source):
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     figure.tight_layout()
-
-    # an indexed palette keeps the plot small
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png", dpi=100)
-    plt.close(figure)
-    buffer.seek(0)
-    with Image.open(buffer) as picture:
-        picture.convert("RGB").quantize(colors=64).save(path, optimize=True)
+    save_indexed(figure, path)
 
 
 def main(argv):
