@@ -102,10 +102,11 @@ def arguments(argv):
 
 def main(argv):
     started = time.monotonic()
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    name = os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
     try:
         angles, jobs = arguments(argv)
-        if not folder.is_dir() or not str(folder):
+        if not name or not folder.is_dir():
             raise MeasurementError("SIGNOFF_DIR is not a run folder")
         includes = warm.signoff_includes()
         table_codes, targets = read_table(ROOT / post.TABLE)

@@ -261,9 +261,11 @@ def main(argv):
     if len(argv) not in (1, 2) or argv[0] not in BENCHES:
         print(f"usage: python3 -m gadwall.post {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"gadwall.post: no run folder {str(folder)!r}", file=sys.stderr)
+    # Path("") is the working folder, so an empty name is refused before it becomes one
+    name = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
+        print(f"gadwall.post: no run folder {name!r}", file=sys.stderr)
         return 2
     try:
         for log in run_logs(folder):

@@ -235,3 +235,12 @@ def test_a_damaged_sweep_fails(tmp_path, damage):
         path.write_bytes(path.read_bytes()[:200])
     with pytest.raises(MeasurementError):
         macro.read_sweep(path)
+
+
+def test_the_bench_refuses_an_empty_run_folder(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert bench.main(["rows", "1"]) == 1
+    assert "SIGNOFF_DIR is not a run folder" in capsys.readouterr().err

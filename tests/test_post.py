@@ -475,3 +475,10 @@ def test_noise_band_fails_on_a_short_garbled_or_missing_sweep(run):
     path.unlink()
     with pytest.raises(MeasurementError):
         post.noise_band(run)
+
+
+def test_an_empty_run_folder_is_not_the_working_folder(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    assert post.main(["states"]) == 2
+    assert "no run folder ''" in capsys.readouterr().err
