@@ -416,9 +416,10 @@ Noise sweep wrote no spectrum
   names start again at noise1.
 
 Common-mode gain above the differential gain
-  Cause: the lna, the sign stage's transconductor and the buffer are pseudo-differential, each
-  side with its own emitter inductor to ground, so a common-mode input is amplified as much as
-  a differential one. In the band bench Scc21 of the worst table state lies 1.8 to 3.0 dB
+  Cause, read from the netlists and not isolated by a run: the lna, the sign stage's
+  transconductor and the buffer are pseudo-differential, each side with its own emitter
+  inductor to ground, so a common-mode input is amplified as much as a differential one. In
+  the band bench Scc21 of the worst table state lies 1.8 to 3.0 dB
   above Sdd21 at 60 GHz over the four corners, while Sdc21 stays about 50 dB below Sdd21.
   Fix: none, and no row asks for one. A common-mode signal from the antenna feed reaches the
   combiner with a little more gain than the differential one.
@@ -426,7 +427,9 @@ Common-mode gain above the differential gain
 Macro start without the thermal nodes
   Cause: each steering run of the macro bench starts its four channels from .nodeset lines
   copied from the lone channel's operating point of each sign, 672 lines in all. ngspice scans
-  its node list for every .nodeset at each load while a nodeset is active, so the macro, with
+  its node list for every .nodeset at each load while a nodeset is active (read in the source
+  of its CKTload, and borne out by the runs below, whose load time falls with the number of
+  nodesets), so the macro, with
   four times the nodes and four times the nodesets, spent 14 of its 19 s at tt in matrix
   load for 96 iterations over six operating points.
   Attempts: with the 384 HBT thermal nodes left out, tt, ss_cold and ff_cold still solved
@@ -453,3 +456,9 @@ Settling time shifted by the demodulation ripple
   exponential (90 degrees, time constants of 50 to 400 ps) late by 1.4 to 2.2 ps.
   Fix: a triangular window of two periods, two boxcars of one period in a row. The same cases
   read late by 0.06 to 0.49 ps, the smoothing of the window itself.
+
+Makefile targets on two .PHONY lines
+  Cause: merging the macro, model-params and system-plots targets put them on a second .PHONY
+  line, and the Makefile test, which reads the first .PHONY line as the list of targets, failed
+  because plain `make` listed three targets that the line did not hold.
+  Fix: every target stands on the one .PHONY line.
