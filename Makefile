@@ -12,27 +12,29 @@ COMMIT = $(or $(shell git describe --always --dirty 2>/dev/null),unknown)
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots switching
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots switching example
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
-	@echo "make test        runs the unit tests, the layout and the whole sign-off at every corner"
+	@echo "make test        runs the unit tests, the layout and the whole sign-off at every corner (long)"
 	@echo "make unit        runs the unit tests of the measurement package"
-	@echo "make signoff     runs the whole sign-off of signoff/rload.toml and signoff/channel.toml"
-	@echo "make layout      draws rload, extracts it and writes its signing netlist into build/layout"
+	@echo "make signoff     runs the whole sign-off of signoff/rload.toml and signoff/channel.toml (long)"
+	@echo "make layout      draws rload, extracts it and writes its signing netlist, when a source is newer"
 	@echo "make table       remakes the code table from the codes bench at tt"
 	@echo "make loads       prints the load loss of every code at tt, schematic and extracted rload"
-	@echo "make crossings   runs the block benches at the crossings and writes doc/crossings.rst"
+	@echo "make crossings   runs the block benches at the crossings and writes doc/crossings.rst (long)"
 	@echo "make picture     redraws doc/rload_layout.png"
-	@echo "make equalizer   sweeps the equalizing resistor over 4 to 12 ohm and writes doc/equalizer.rst"
-	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt)"
+	@echo "make equalizer   sweeps the equalizing resistor over 4 to 12 ohm and writes doc/equalizer.rst (long)"
+	@echo "make array       writes the model's mismatch spread and the array prediction (ARRAY_CORNER=tt, long)"
 	@echo "make plots       runs make channel and draws the datasheet's curves into doc/plots"
-	@echo "make system-plots draws S11, noise figure and phase from 55 to 66 GHz at tt into doc/plots"
-	@echo "make model-params writes the model's parameters at every corner into models/params"
-	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro"
-	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
-	@echo "make switching   times the phase settling after a code step at tt and writes doc/switching.rst"
+	@echo "make system-plots draws S11, noise figure and phase from 55 to 66 GHz at tt into doc/plots (long)"
+	@echo "make model-params writes the model's parameters at every corner into models/params (long)"
+	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro (long)"
+	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt, long)"
+	@echo "make switching   times the settling after a code step and writes doc/switching.rst (long)"
+	@echo "make example     prints one state of the model and steers four channels (ARGS=\"tt 5 30\")"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
+	@echo "(long) marks a target that takes more than a few minutes, with its times in the README"
 
 test: unit layout signoff
 
@@ -49,12 +51,19 @@ signoff: $(VENV)/ready
 	$(SIGNOFF) run $(CONFIG)
 
 # a corner of signoff/corners.toml, checked before a target runs or empties anything
-corner-%: $(VENV)/ready
-	@$(PYTHON) -m gadwall.corners "$*"
+# each variable has its own check, because an empty one would leave the pattern corner-% no stem
+array-corner: $(VENV)/ready
+	@$(PYTHON) -m gadwall.corners "$(ARRAY_CORNER)" ARRAY_CORNER
+touchstone-corner: $(VENV)/ready
+	@$(PYTHON) -m gadwall.corners "$(TOUCHSTONE_CORNER)" TOUCHSTONE_CORNER
 
-# rload drawn in magic, magic's extraction and the netlist it signs off with
+# rload drawn in magic, magic's extraction and the netlist it signs off with, remade only when a
+# source is newer than the netlist
 # -D signing= makes signoff extract give magic's own netlist instead of the signing one
-layout: $(VENV)/ready
+LAYOUT_SOURCES = layout/rload.py layout/tank.py circuit/rload.spice signoff/rload.toml
+layout: build/layout/rload.spice
+
+build/layout/rload.spice: $(LAYOUT_SOURCES) | $(VENV)/ready
 	@[ -n "$(KLAYOUT_PYTHON)" ] || { echo "layout needs PYTHON_EXE, a python with the klayout module" >&2; exit 1; }
 	$(KLAYOUT_PYTHON) layout/rload.py
 	$(SIGNOFF) extract signoff/rload.toml rload -D signing= --out build/layout/extract --to build/layout/magic
@@ -117,8 +126,8 @@ equalizer: $(VENV)/ready layout
 # the model at one corner with its mismatch spread from 20 samples of its block runs, and the
 # four-element array built from it; the summaries and plots in doc/array are committed
 ARRAY_CORNER ?= tt
-ARRAY_SOURCE = model at $(ARRAY_CORNER) from the block runs (extracted rload), make array
-array: corner-$(ARRAY_CORNER) $(VENV)/ready layout
+ARRAY_SOURCE = model at $(ARRAY_CORNER) from the block runs (extracted rload), make array on commit $(COMMIT)
+array: array-corner $(VENV)/ready layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(ARRAY_CORNER) --samples 20 -j $(JOBS) --out build/array/runs
 	$(PYTHON) -m gadwall.elements build/array/runs/spec/model $(ARRAY_CORNER) build/array "$(ARRAY_SOURCE)"
 	$(PYTHON) -m gadwall.array build/array/responses.npz build/array
@@ -128,7 +137,7 @@ array: corner-$(ARRAY_CORNER) $(VENV)/ready layout
 # the datasheet's curves from the runs of make channel, committed in doc/plots
 plots: channel
 	$(PYTHON) -m gadwall.plots build/signoff \
-	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots" \
+	  "the codes, band and states benches at tt, schematic channel with the extracted rload, make plots on commit $(COMMIT)" \
 	  doc/plots
 
 # S11, noise figure and phase of the table states from 55 to 66 GHz at tt, from sweeps/plots.toml,
@@ -153,7 +162,7 @@ model-params: $(VENV)/ready layout
 # Touchstone files of the 64 codes at one corner from the touchstone bench, left in
 # build/touchstone/CORNER
 TOUCHSTONE_CORNER ?= tt
-touchstone: corner-$(TOUCHSTONE_CORNER) $(VENV)/ready layout
+touchstone: touchstone-corner $(VENV)/ready layout
 	$(SIGNOFF) sim $(CONFIG) touchstone --corner $(TOUCHSTONE_CORNER) --samples 0
 	$(PYTHON) -m gadwall.touchstone build/signoff/channel.sim.touchstone/spec/touchstone/$(TOUCHSTONE_CORNER) \
 	  build/touchstone/$(TOUCHSTONE_CORNER) \
@@ -175,6 +184,11 @@ switching: $(VENV)/ready layout
 	$(SIGNOFF) sim sweeps/switching.toml switching --samples 0 --out build/switching
 	$(PYTHON) -m gadwall.switching build/switching/spec/switching/tt tables/code_table.csv doc/switching.rst \
 	  "the switching bench at tt, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
+
+# one table state of the model at 60 GHz and four such channels steered, from models/params
+ARGS ?=
+example: $(VENV)/ready
+	@$(PYTHON) doc/model_example.py $(ARGS)
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

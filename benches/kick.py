@@ -3,7 +3,6 @@
 signoff runs this as a command bench in $SIGNOFF_DIR, once for each corner and sample.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -76,8 +75,8 @@ def run_codes(folder, includes, title, netlist, control):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        folder = warm.run_folder()
         logs = run_codes(folder, warm.signoff_includes(), *warm.split_deck(BENCH))
         lines = report(logs)
     except (MeasurementError, subprocess.TimeoutExpired) as error:

@@ -29,9 +29,9 @@ BLOCKS = ("model_bank", "model_stages")
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    includes = warm.signoff_includes()
     try:
+        folder = warm.run_folder()
+        includes = warm.signoff_includes()
         logs = [warm.block_run(folder, name, includes) for name in BLOCKS]
         channel, banks = model.channel_from_runs(folder, float(os.environ["SIGNOFF_TEMP"]))
         model.save(channel, folder / "model.json")

@@ -3,7 +3,6 @@
 signoff runs this as a command bench in $SIGNOFF_DIR (sweeps/switching.toml, tt only).
 """
 
-import os
 import resource
 import subprocess
 import sys
@@ -91,8 +90,8 @@ def report(folder, steps):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        folder = warm.run_folder()
         codes, targets = read_table(TABLE)
         steps = switching.steps(codes, targets)
         start_log, logs = run_steps(folder, warm.signoff_includes(), *warm.split_deck(BENCH), steps)

@@ -143,6 +143,21 @@ def block_run(folder, name, includes):
     return run(folder, f"block_{name}", f"{title}\n{includes}{body}")
 
 
+def run_folder():
+    """$SIGNOFF_DIR, refused before anything is written unless it and the two include files exist.
+
+    Path("") is the working folder, so an empty name is refused by name.
+    """
+    name = os.environ.get("SIGNOFF_DIR", "")
+    if not name or not Path(name).is_dir():
+        raise MeasurementError(f"SIGNOFF_DIR {name!r} is not a run folder")
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable, "")
+        if not path or not Path(path).is_file():
+            raise MeasurementError(f"{variable} {path!r} is not a file")
+    return Path(name)
+
+
 def signoff_includes():
     return (f".include {os.environ['SIGNOFF_HEADER']}\n"
             f".include {os.environ['SIGNOFF_NETLIST']}\n")
@@ -153,8 +168,8 @@ def main(argv):
         print(f"usage: python3 benches/warm.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     bench = argv[0]
-    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
+        folder = run_folder()
         includes = signoff_includes()
         start_log, *logs = sweep_both_signs(bench, folder, includes)
         figures = post.BENCHES[bench](folder)

@@ -1,8 +1,9 @@
 """One table state of the channel model at 60 GHz, built from the committed parameters of a
 corner, and four such channels steered as an array.
 
-Run as `python3 doc/model_example.py [CORNER [STATE [ANGLE_DEG]]]` from the project root
-(tt, state 5 and 30 deg by default).
+Run as `.venv/bin/python doc/model_example.py [CORNER [STATE [ANGLE_DEG]]]` from the project
+root after any make target has made the environment, or as `make example ARGS="CORNER STATE
+ANGLE_DEG"`, which makes it first (tt, state 5 and 30 deg by default).
 """
 
 import sys
@@ -13,13 +14,33 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from gadwall import MeasurementError, array, model  # noqa: E402
-from gadwall.codes import read_table, split  # noqa: E402
-from gadwall.figures import gain_db, phase_deg  # noqa: E402
+USAGE = "usage: python3 doc/model_example.py [CORNER [STATE [ANGLE_DEG]]], STATE 0 to 31, ANGLE_DEG -60 to 60"
+STATES = 32
+STEERING_DEG = 60.0
+
+try:
+    from gadwall import MeasurementError, array, model  # noqa: E402
+    from gadwall.codes import read_table, split  # noqa: E402
+    from gadwall.figures import gain_db, phase_deg  # noqa: E402
+except ImportError as error:
+    sys.exit(f"model_example: {error}; run it with .venv/bin/python, or as make example")
 
 
-def main(corner="tt", state="5", angle="30"):
-    state, angle = int(state), float(angle)
+def arguments(argv):
+    """Corner, state and angle, or None where the arguments are not of the example's form."""
+    if len(argv) > 3:
+        return None
+    corner, state, angle = [*argv, *("tt", "5", "30")[len(argv):]]
+    try:
+        state, angle = int(state), float(angle)
+    except ValueError:
+        return None
+    if not 0 <= state < STATES or not abs(angle) <= STEERING_DEG:
+        return None
+    return corner, state, angle
+
+
+def main(corner="tt", state=5, angle=30.0):
     channel = model.load_saved(ROOT / "models" / "params" / f"{corner}.json")
     codes, targets = read_table(ROOT / "tables" / "code_table.csv")
     centre = model.centre_index(channel.frequency)
@@ -44,8 +65,12 @@ def main(corner="tt", state="5", angle="30"):
 
 
 if __name__ == "__main__":
+    given = arguments(sys.argv[1:])
+    if given is None:
+        print(USAGE, file=sys.stderr)
+        sys.exit(2)
     try:
-        main(*sys.argv[1:])
+        main(*given)
     except (MeasurementError, ValueError, IndexError, TypeError) as error:
         print(f"model_example: {error}", file=sys.stderr)
         sys.exit(1)

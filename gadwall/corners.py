@@ -1,7 +1,8 @@
 """Checks a corner name against signoff/corners.toml, before a make target runs or empties
 anything at that corner.
 
-Run as `python3 -m gadwall.corners NAME` from the project root.
+Run as `python3 -m gadwall.corners NAME [VARIABLE]` from the project root, VARIABLE naming the
+make variable that gave NAME.
 """
 
 import sys
@@ -28,13 +29,17 @@ def names(path=CORNERS):
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m gadwall.corners NAME", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m gadwall.corners NAME [VARIABLE]", file=sys.stderr)
         return 2
     try:
         known = names()
     except MeasurementError as error:
         print(f"gadwall.corners: {error}", file=sys.stderr)
+        return 1
+    if not argv[0].strip():
+        variable = argv[1] if len(argv) == 2 else "the corner"
+        print(f"gadwall.corners: {variable} is empty, give one of {', '.join(known)}", file=sys.stderr)
         return 1
     if argv[0] not in known:
         print(f"gadwall.corners: {argv[0]!r} is not a corner of {CORNERS} ({', '.join(known)})",

@@ -49,6 +49,8 @@ def resized(source, ohms):
 def netlists(ohms, folder, sources=SOURCES):
     """The schematic and the signing netlist of rload at the value, which signoff holds
     against each other."""
+    if not ohms > 0 or ohms == float("inf"):
+        raise MeasurementError(f"an equalizer of {ohms:g} ohm has no width; give a value above 0")
     Path(folder).mkdir(parents=True, exist_ok=True)
     for name, source in sources.items():
         text, width = resized(source, ohms)

@@ -7,6 +7,7 @@ channel outputs. Every port is driven by 2 V differential behind 100 ohm, so a v
 """
 
 import sys
+import textwrap
 import zipfile
 from pathlib import Path
 
@@ -202,7 +203,8 @@ def plot_patterns(contents, path, source):
     axes.set_ylim(-30, 3)
     axes.set_xlabel("Arrival angle (deg)")
     axes.set_ylabel("Gain at 60 GHz against broadside (dB)")
-    axes.set_title(f"{source}\nsolid transistors, dashed model", fontsize=7)
+    # a source that names its run and commit is longer than one line of the plot's width
+    axes.set_title(textwrap.fill(source, 95) + "\nsolid transistors, dashed model", fontsize=7)
     axes.grid(True, linewidth=0.5, alpha=0.5)
     axes.legend(fontsize=7, ncol=5, loc="lower center")
     figure.tight_layout()

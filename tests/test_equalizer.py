@@ -54,3 +54,12 @@ def test_the_record_needs_every_run(tmp_path):
         equalizer.rows(tmp_path)
     assert equalizer.main(["write", str(tmp_path), str(tmp_path / "equalizer.rst"), "test"]) == 1
     assert not (tmp_path / "equalizer.rst").exists()
+
+
+@pytest.mark.parametrize("ohms", ["0", "-4", "nan"])
+def test_a_value_of_zero_or_below_is_refused_before_anything_is_written(tmp_path, sources, ohms):
+    with pytest.raises(MeasurementError, match="above 0"):
+        equalizer.netlists(float(ohms), tmp_path / "out", sources)
+    assert not (tmp_path / "out").exists()
+    assert equalizer.main(["netlists", ohms, str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out").exists()

@@ -244,3 +244,19 @@ def test_the_bench_refuses_an_empty_run_folder(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert bench.main(["rows", "1"]) == 1
     assert "SIGNOFF_DIR is not a run folder" in capsys.readouterr().err
+
+
+def test_the_pattern_title_fits_the_plot(tmp_path, monkeypatch):
+    titles = []
+
+    def keep_title(figure, path):
+        renderer = figure.canvas.get_renderer()
+        axes = figure.axes[0]
+        titles.append((axes.title.get_window_extent(renderer), figure.bbox))
+
+    monkeypatch.setattr(macro, "save_indexed", keep_title)
+    source = ("the macro bench at tt over every degree, schematic channels with the extracted "
+              "rload, make macro on commit 0123456789abcdef")
+    macro.plot_patterns(sweep_contents(list(macro.PATTERN_ANGLES_DEG)), tmp_path / "pattern.png", source)
+    (extent, frame), = titles
+    assert frame.x0 <= extent.x0 and extent.x1 <= frame.x1

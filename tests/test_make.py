@@ -64,7 +64,7 @@ def test_plain_make_lists_every_target_and_runs_nothing(project):
     result = make(project)
     assert result.returncode == 0, result.stderr
     phony = re.search(r"^\.PHONY:(.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    listed = [line.split()[1] for line in result.stdout.splitlines()]
+    listed = [line.split()[1] for line in result.stdout.splitlines() if line.startswith("make ")]
     assert sorted(listed) == sorted(set(phony) - {"help"})
     assert listed[:2] == ["channel", "test"]
     assert calls(project) == []
@@ -206,3 +206,55 @@ def test_switching_keeps_the_record_of_a_failed_run(project, stub_exit):
     if stub_exit == 0:
         assert "gadwall.switching: build/switching/spec/switching/tt/command.log" in result.stderr
     assert earlier.read_text() == "earlier run\n"
+
+
+def test_plain_make_marks_the_long_targets(project):
+    result = make(project)
+    long = {line.split()[1] for line in result.stdout.splitlines()
+            if line.startswith("make ") and "long" in line}
+    assert {"test", "signoff", "macro", "array", "model-params", "equalizer", "crossings"} <= long
+    assert not long & {"channel", "unit", "table", "example", "cases"}
+    assert any(line.startswith("(long)") for line in result.stdout.splitlines())
+
+
+@pytest.mark.parametrize("target, variable, kept", [
+    ("array", "ARRAY_CORNER", "build/array/runs/spec/model/tt/command.log"),
+    ("touchstone", "TOUCHSTONE_CORNER", "build/touchstone/tt/gadwall_code00.s4p"),
+])
+def test_an_empty_corner_is_named_as_empty(project, target, variable, kept):
+    earlier = earlier_run(project, kept)
+    result = make(project, target, f"{variable}=")
+    assert result.returncode != 0
+    assert f"{variable} is empty" in result.stderr and "'.o'" not in result.stderr
+    assert earlier.read_text() == "earlier run\n"
+    assert calls(project) == []
+
+
+LAYOUT_SOURCES = ("layout/rload.py", "layout/tank.py", "circuit/rload.spice", "signoff/rload.toml")
+
+
+def layout_dry_run(folder):
+    outer = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")
+    environment = {name: value for name, value in os.environ.items() if name not in outer}
+    return subprocess.run(
+        ["make", "--no-print-directory", "-n", "-f", str(ROOT / "Makefile"), "-o", ".venv/ready",
+         f"PYTHON={sys.executable}", "KLAYOUT_PYTHON=klayout_python", f"SIGNOFF={folder / 'signoff_stub'}",
+         "layout"], cwd=folder, env=environment, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("newer", LAYOUT_SOURCES)
+def test_the_layout_is_redrawn_only_when_a_source_is_newer(project, newer):
+    for number, name in enumerate((*LAYOUT_SOURCES, "build/layout/rload.spice")):
+        path = project / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("text\n")
+        os.utime(path, (1_000_000 + number, 1_000_000 + number))
+    current = layout_dry_run(project)
+    assert current.returncode == 0, current.stderr
+    assert "layout/rload.py" not in current.stdout
+
+    os.utime(project / newer, (2_000_000, 2_000_000))
+    stale = layout_dry_run(project)
+    assert stale.returncode == 0, stale.stderr
+    assert "klayout_python layout/rload.py" in stale.stdout
+    assert "layout/tank.py" in stale.stdout

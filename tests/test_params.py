@@ -1,4 +1,5 @@
 import json
+import os
 import subprocess
 import sys
 from dataclasses import replace
@@ -171,8 +172,40 @@ def test_the_example_prints_the_model_of_its_corner(corner, state, angle):
     assert abs(error) < 5.0 and 0.0 <= loss < 1.0
 
 
-@pytest.mark.parametrize("arguments", [("nokit",), ("tt", "32"), ("tt", "five")])
-def test_the_example_fails_on_a_missing_corner_or_state(arguments):
-    result = example(*arguments)
+def test_the_example_fails_on_a_missing_corner():
+    result = example("nokit")
     assert result.returncode == 1
-    assert result.stderr.startswith("model_example: ")
+    assert result.stderr.startswith("model_example: ") and result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [("tt", "32"), ("tt", "-1"), ("tt", "five"), ("tt", "5", "90"),
+                                       ("tt", "5", "-60.5"), ("tt", "5", "nan"), ("tt", "5", "30", "40")])
+def test_the_example_refuses_a_state_angle_or_argument_out_of_its_range_before_printing(arguments):
+    result = example(*arguments)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith("usage: ") and len(result.stderr.splitlines()) == 1
+
+
+@pytest.mark.parametrize("arguments", [("tt", "0", "-60"), ("tt", "31", "60")])
+def test_the_example_takes_the_ends_of_its_ranges(arguments):
+    assert example(*arguments).returncode == 0
+
+
+def test_the_datasheet_prints_the_command_that_runs_the_example_and_its_output():
+    text = (ROOT / "doc" / "datasheet.md").read_text().splitlines()
+    (start,) = [k for k, line in enumerate(text) if line.startswith("    $ ") and "example" in line]
+    command = text[start][len("    $ "):]
+    printed = []
+    for line in text[start + 1:]:
+        if not line.startswith("    "):
+            break
+        printed.append(line[4:])
+    assert command == 'make example ARGS="tt 5 30"'
+    outer = ("MAKELEVEL", "MAKEFLAGS", "MFLAGS")
+    environment = {name: value for name, value in os.environ.items() if name not in outer}
+    result = subprocess.run(["make", "--no-print-directory", "-o", ".venv/ready", f"PYTHON={sys.executable}",
+                             "example", "ARGS=tt 5 30"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == printed

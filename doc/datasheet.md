@@ -378,9 +378,12 @@ writes each corner's saved model with every number rounded to six significant di
 moves the phase of any code by at most 0.0005 degree and its gain by 0.0001 dB (block runs with
 the extracted rload, `make model-params` on commit d6bfe0a). The parameters load with
 `gadwall.model.load_saved`. doc/model_example.py builds the model of a corner, prints one table
-state at 60 GHz and steers four such channels with gadwall.array:
+state at 60 GHz and steers four such channels with gadwall.array. `make example` makes the
+Python environment first, so the command works on a fresh clone; with the environment made,
+`.venv/bin/python doc/model_example.py tt 5 30` prints the same. The state must be 0 to 31 and the
+angle -60 to 60 degrees.
 
-    $ python3 doc/model_example.py tt 5 30
+    $ make example ARGS="tt 5 30"
     tt, state 5 (target 59.20 deg) is code 27 (sign 0, rtps code 27)
     phase 61.27 deg, gain 16.10 dB, noise figure 3.54 dB at 60 GHz
     steered to 30 deg on states 0 24 16 8: pointing error -0.53 deg, gain loss 0.10 dB
