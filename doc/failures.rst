@@ -462,3 +462,22 @@ Makefile targets on two .PHONY lines
   line, and the Makefile test, which reads the first .PHONY line as the list of targets, failed
   because plain `make` listed three targets that the line did not hold.
   Fix: every target stands on the one .PHONY line.
+
+P1dB read before the base feeds settle
+  Cause: the P1dB bench started its tone at full level and read the output from 200 to 333 ps,
+  while the base feeds of the three stages recover from the tone's rectified base current with
+  time constants of 0.8 to 1.5 ns. At -16 dBm and code 0 the output fell from 0.96 dBm in the
+  window at 0.5 ns to 0.75 dBm from 2.5 ns on, so the early read was optimistic.
+  Fix: the tone rises over 500 ps and each level runs 8 ns, five of the longest time constants
+  after the ramp. A run whose last two windows of 0.5 ns differ by more than 0.1 dB fails. The
+  levels are found by a search from a -40 dBm reference, and codes 0 and 31 both run. At tt the
+  settled input P1dB is -19.71 dBm at code 0 and -18.40 dBm at code 31 (the p1db bench at tt).
+  A step of a 40th of the period in place of an 80th moved the drop at -20 dBm by 0.12 dB, so
+  the step stays at an 80th.
+
+P1dB run at code 31 switched to code 0
+  Cause: the first settled P1dB bench set the code by vcode's dc value alone. ngspice solves the
+  operating point at the dc value and then drives the pins from the source's pwl, which still
+  held code 0, so the run at code 31 gave the output of code 0 to the last digit.
+  Fix: the deck sets the code in the pwl too, and a log that notes the dc value used for the
+  operating point fails the run, as in the kick bench.
