@@ -7,10 +7,11 @@
 * 220 ff blocks dc and is small against the match
 xcinp in_p nip cap_cmim w=12u l=12u
 xcinn in_n nin cap_cmim w=12u l=12u
-* 20k holds each input at 0 v dc, because the node between this cap and the
-* rtps output cap has no other dc path and leaves the operating point singular
-xrdcp in_p vss vss rppd w=0.5u l=38u
-xrdcn in_n vss vss rppd w=0.5u l=38u
+* 400 ph holds each input at 0 v dc and shorts the common-mode kick that a code edge puts on
+* the rtps side of the dc block. A resistor here would pass the kick on to the bases and move
+* the stage current by 15 % for several ns. The inductor shunts 150 ohm at 60 ghz.
+xldcp in_p vss ind l=400p
+xldcn in_n vss ind l=400p
 * 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
 xrbp vb nip vss rppd w=0.5u l=4.6u
 xrbn vb nin vss rppd w=0.5u l=4.6u

@@ -19,12 +19,13 @@ xloadthru thru_p thru_n code0 code1 code2 code3 code4 gate_bias vdd_drv vss tank
 xloadcpl cpl_p cpl_n code0 code1 code2 code3 code4 gate_bias vdd_drv vss tank
 
 * varactor gate bias
-* about 0.73 vdd gives 1.20, 1.10 and 1.04 V at ff_cold, tt and ss_hot, so the gate oxide keeps
+* about 0.73 vdd gives 1.15, 1.10 and 1.04 V at ff_cold, tt and ss_hot, so the gate oxide keeps
 * the rf swing within 1.32 V at ff while ss keeps its inversion, which a tap on vdd_drv would lose
 xrtap_top vdd gate_bias vss rppd w=0.5u l=10.1u
 xrtap_bottom gate_bias vss vss rppd w=0.5u l=27.8u
-* about 1.3 pF, the centre taps see common-mode current only
-xcbyp gate_bias vss cap_cmim w=30u l=30u
+* about 2.7 pF, so that the code edge 0 to 31, which switches every varactor at once, moves
+* the gate bias by 70 mV at most. The centre taps see common-mode current only.
+xcbyp gate_bias vss cap_cmim w=42u l=42u
 .ends rtps
 
 * one reflective load, the drawn bank with its shunt inductor
