@@ -31,7 +31,7 @@ help:
 	@echo "make model-params writes the model's parameters at every corner into models/params"
 	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
-	@echo "make switching   times the phase settling after a code step at tt and writes doc/switching.rst"
+	@echo "make switching   times the phase and gain settling after a code step at tt and ss_cold, doc/switching.rst"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 
 test: unit layout signoff
@@ -169,12 +169,14 @@ macro: $(VENV)/ready layout
 	  --out build/macro
 	$(PYTHON) -m gadwall.macro build/macro/spec/macro/tt doc/macro "$(MACRO_SOURCE)"
 
-# phase settling after the largest rtps step and the sign step, both ways, at tt; the record in
-# doc/switching.rst is committed
+# phase and gain settling after the largest rtps step and the sign step, both ways, at tt and
+# ss_cold; the record in doc/switching.rst is committed
+# signoff sim exits 1 when a corner's run fails, so a run that gave no record is found by the writer
 switching: $(VENV)/ready layout
-	$(SIGNOFF) sim sweeps/switching.toml switching --samples 0 --out build/switching
-	$(PYTHON) -m gadwall.switching build/switching/spec/switching/tt tables/code_table.csv doc/switching.rst \
-	  "the switching bench at tt, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
+	rm -rf build/switching
+	-$(SIGNOFF) sim sweeps/switching.toml switching --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/switching
+	$(PYTHON) -m gadwall.switching build/switching/spec/switching tables/code_table.csv doc/switching.rst \
+	  "the switching bench at tt and ss_cold, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
 
 cases: $(VENV)/ready
 	$(PYTHON) tests/cases/make_cases.py

@@ -1,6 +1,12 @@
-"""Step the channel's code under a 60 GHz tone and time how long the output phase takes to settle.
+"""Step the channel's code under a 60 GHz tone and time how long the output phase and gain take to
+settle.
 
-signoff runs this as a command bench in $SIGNOFF_DIR (sweeps/switching.toml, tt only).
+    python3 benches/switching.py record      the table's widest rtps step and the sign step, both
+                                             ways (make switching, sweeps/switching.toml)
+    python3 benches/switching.py settling    the worst rtps step and a sign step, one way each
+                                             (the settling row of signoff/channel.toml)
+
+signoff runs this as a command bench in $SIGNOFF_DIR.
 """
 
 import os
@@ -21,9 +27,10 @@ from gadwall.start import nodesets, read_operating_point  # noqa: E402
 BENCH = ROOT / "benches" / "switching.sp"
 TABLE = ROOT / "tables" / "code_table.csv"
 RECORD = "wrdata step.txt "
-# the edge of the deck starts at 500 ps. The sign step is over about 1 ns later, and the rtps
-# step leaves a tail while the varactor gate bias recovers from its kick, about 1.4 ns a time constant
-STOP_S = {"rtps": 10.5e-9, "sign": 4.5e-9}
+# the edge of the deck starts at 500 ps, and the final value is the mean over the last quarter of
+# the run after the edge, so a run must end well after the settling time it can report
+STOP_S = {"record": {"rtps": 8.5e-9, "sign": 8.5e-9}, "settling": {"rtps": 6.5e-9, "sign": 6.5e-9}}
+MODES = tuple(STOP_S)
 
 START = """
 .control
@@ -61,7 +68,7 @@ def start_code(code):
     return warm.START_CODES[code // switching.SIGN]
 
 
-def run_steps(folder, includes, title, netlist, control, steps):
+def run_steps(folder, includes, title, netlist, control, steps, stops):
     solves = "\n".join(SOLVE.format(code=code) for code in warm.START_CODES)
     start_log = warm.run(folder, "start", f"{title} start\n{includes}{netlist}" + START.format(solves=solves))
     pins = warm.pin_nets(BENCH)
@@ -72,30 +79,40 @@ def run_steps(folder, includes, title, netlist, control, steps):
     for step in steps:
         deck = (f"{title} from code {step.start} to {step.end}\n{includes}"
                 f".include start_{start_code(step.start)}.inc\n.options klu\n{netlist}"
-                + step_control(control, step, STOP_S[step.kind]))
+                + step_control(control, step, stops[step.kind]))
         logs[step.name] = warm.run(folder, step.name, deck)
     return start_log, logs
 
 
 def report(folder, steps):
     lines = []
-    settled = {kind: [] for kind in STOP_S}
+    settled = {(step.kind, track): [] for step in steps for track in ("phase", "gain")}
     for step in steps:
         result = switching.measure(folder / f"{step.name}.txt")
-        lines.append(f"phase_step_{step.name}_deg = {result.step_deg:.4f}")
-        lines.append(f"settling_{step.name}_ps = {1e12 * result.time_s:.1f}")
-        settled[step.kind].append(result.time_s)
-    for kind, times in settled.items():
-        lines.append(f"{kind}_settling_ps = {1e12 * switching.worst(times):.1f}")
+        lines.append(f"phase_step_{step.name}_deg = {result.phase.step:.4f}")
+        lines.append(f"phase_settling_{step.name}_ps = {1e12 * result.phase.time_s:.1f}")
+        lines.append(f"gain_step_{step.name}_db = {result.gain.step:.4f}")
+        lines.append(f"gain_settling_{step.name}_ps = {1e12 * result.gain.time_s:.1f}")
+        settled[step.kind, "phase"].append(result.phase.time_s)
+        settled[step.kind, "gain"].append(result.gain.time_s)
+    for (kind, track), times in settled.items():
+        lines.append(f"{kind}_{track}_settling_ps = {1e12 * switching.worst(times):.1f}")
+    lines.append(f"settling_ns = {1e9 * switching.worst([time for times in settled.values() for time in times]):.4f}")
     return lines
 
 
-def main():
+def main(argv):
+    if len(argv) != 1 or argv[0] not in MODES:
+        print(f"usage: python3 benches/switching.py {{{','.join(MODES)}}}", file=sys.stderr)
+        return 2
+    mode = argv[0]
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        codes, targets = read_table(TABLE)
-        steps = switching.steps(codes, targets)
-        start_log, logs = run_steps(folder, warm.signoff_includes(), *warm.split_deck(BENCH), steps)
+        if mode == "record":
+            steps = switching.steps(*read_table(TABLE))
+        else:
+            steps = switching.SETTLING_STEPS
+        start_log, logs = run_steps(folder, warm.signoff_includes(), *warm.split_deck(BENCH), steps, STOP_S[mode])
         lines = report(folder, steps)
         counts = [warm.iterations(text) for text in [start_log, *logs.values()]]
     except (MeasurementError, subprocess.TimeoutExpired) as error:
@@ -111,4 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,4 +1,4 @@
-"""Phase settling of the channel after a code step, from a transient under a 60 GHz tone."""
+"""Phase and gain settling of the channel after a code step, from a transient under a 60 GHz tone."""
 
 import csv
 import re
@@ -18,22 +18,35 @@ FREQUENCY = 60e9
 SAMPLES_PER_PERIOD = 64
 WINDOW_PERIODS = 2
 TOLERANCE_DEG = 1.0
-# the phase must stay within a quarter of the tolerance over the stretch before the edge and
-# over the last quarter of the record, or the initial or final phase is not known well enough
+TOLERANCE_DB = 0.1
+# each track must stay within a quarter of its tolerance over the stretch before the edge and
+# over the last quarter of the record, or its initial or final value is not known well enough
 STEADY_SHARE = 0.25
 BEFORE_EDGE_S = 100e-12
 SHORTEST_AFTER_S = 1e-9
 COLUMNS = ("time", "edge", "input", "output")
 SIGN = 2 ** BITS
+# the corners of make switching's record, each a folder of the runs
+CORNERS = ("tt", "ss_cold")
 CPU = re.compile(r"^# ngspice cpu time: (\S+) min$", re.M)
 
 
 @dataclass
 class Settling:
     time_s: float
-    step_deg: float
-    initial_deg: float
-    final_deg: float
+    step: float
+    initial: float
+    final: float
+
+
+@dataclass
+class Switching:
+    phase: Settling
+    gain: Settling
+
+    @property
+    def time_s(self):
+        return max(self.phase.time_s, self.gain.time_s)
 
 
 @dataclass
@@ -130,16 +143,34 @@ def mean_phase_deg(ratio):
     return float(np.degrees(np.angle(np.mean(ratio / np.abs(ratio)))))
 
 
+@dataclass
+class Track:
+    name: str
+    tolerance: float
+    values: object
+    mean: object
+    difference: object
+
+
+def phase_track(ratio):
+    return Track("phase", TOLERANCE_DEG, np.degrees(np.angle(ratio)),
+                 lambda values: mean_phase_deg(np.exp(1j * np.radians(values))), wrap)
+
+
+def gain_track(ratio):
+    return Track("gain", TOLERANCE_DB, 20.0 * np.log10(np.abs(ratio)),
+                 lambda values: float(np.mean(values)), lambda values: np.asarray(values, dtype=float))
+
+
 # settling
 
-def settling(centres, ratio, start, midpoint, tolerance_deg=TOLERANCE_DEG,
-             window_s=WINDOW_PERIODS / FREQUENCY):
-    """Settling time from the edge midpoint, and the phase step, of a transfer track.
+def settle(centres, track, start, midpoint, window_s=WINDOW_PERIODS / FREQUENCY):
+    """Settling time from the edge midpoint, and the step, of one track of the transfer.
 
-    The initial phase is taken from the windows that end before the edge starts, and the final
-    phase from the last quarter of the track after the midpoint.
+    The initial value is taken from the windows that end before the edge starts, and the final
+    value from the last quarter of the track after the midpoint.
     """
-    steady_deg = STEADY_SHARE * tolerance_deg
+    steady = STEADY_SHARE * track.tolerance
     before = (centres <= start - 0.5 * window_s) & (centres >= start - 0.5 * window_s - BEFORE_EDGE_S)
     if centres[0] > start - 0.5 * window_s - BEFORE_EDGE_S:
         raise MeasurementError("the record starts too close to the edge")
@@ -147,26 +178,36 @@ def settling(centres, ratio, start, midpoint, tolerance_deg=TOLERANCE_DEG,
         raise MeasurementError(f"the record ends less than {SHORTEST_AFTER_S * 1e9:g} ns after the edge")
     after = centres >= midpoint
     last = after & (centres >= midpoint + 0.75 * (centres[-1] - midpoint))
-    if not np.all(np.isfinite(ratio[before | after])):
-        raise MeasurementError("the input tone is missing")
 
-    initial = mean_phase_deg(ratio[before])
-    if np.max(np.abs(wrap(np.degrees(np.angle(ratio[before])) - initial))) > steady_deg:
-        raise MeasurementError("the phase is still moving before the edge")
-    final = mean_phase_deg(ratio[last])
-    if np.max(np.abs(wrap(np.degrees(np.angle(ratio[last])) - final))) > steady_deg:
-        raise MeasurementError("the record ends before the phase settles")
+    values = track.values
+    initial = track.mean(values[before])
+    if np.max(np.abs(track.difference(values[before] - initial))) > steady:
+        raise MeasurementError(f"the {track.name} is still moving before the edge")
+    final = track.mean(values[last])
+    if np.max(np.abs(track.difference(values[last] - final))) > steady:
+        raise MeasurementError(f"the record ends before the {track.name} settles")
 
     times = centres[after]
-    error = np.abs(wrap(np.degrees(np.angle(ratio[after])) - final))
-    outside = np.nonzero(error >= tolerance_deg)[0]
+    error = np.abs(track.difference(values[after] - final))
+    outside = np.nonzero(error >= track.tolerance)[0]
     if len(outside) == 0:
         settled = times[0]
     else:
         k = outside[-1]
-        share = (error[k] - tolerance_deg) / (error[k] - error[k + 1])
+        share = (error[k] - track.tolerance) / (error[k] - error[k + 1])
         settled = times[k] + share * (times[k + 1] - times[k])
-    return Settling(settled - midpoint, float(wrap(final - initial)), initial, final)
+    return Settling(settled - midpoint, float(track.difference(final - initial)), initial, final)
+
+
+def settling(centres, ratio, start, midpoint, window_s=WINDOW_PERIODS / FREQUENCY):
+    """Phase (degrees) and gain (dB) settling of a transfer track."""
+    heard = centres >= start - 0.5 * window_s - BEFORE_EDGE_S
+    if not np.all(np.isfinite(ratio[heard])):
+        raise MeasurementError("the input tone is missing")
+    if np.any(np.abs(ratio[heard]) == 0):
+        raise MeasurementError("the output tone is missing")
+    return Switching(settle(centres, phase_track(ratio), start, midpoint, window_s),
+                     settle(centres, gain_track(ratio), start, midpoint, window_s))
 
 
 def measure(path):
@@ -202,6 +243,11 @@ def steps(codes, targets):
             Step("sign", first, flipped), Step("sign", flipped, first)]
 
 
+# the settling row's steps. 0 to 31 turns every varactor of both banks from C_min to C_max at once,
+# which kicks the gate bias hardest, and it settles slower than 31 to 0 or the table's widest step
+SETTLING_STEPS = (Step("rtps", 0, 31), Step("sign", 31, 63))
+
+
 def worst(values):
     return max(values)
 
@@ -232,53 +278,66 @@ def step_row(step, codes, targets, phases, text, where):
     """The record's cells of one step. A transient step near 180 degrees can wrap either way, so
     it is shown on the same turn as the codes bench's step."""
     step_deg = printed_figure(text, f"phase_step_{step.name}_deg", where)
-    settling_ps = printed_figure(text, f"settling_{step.name}_ps", where)
+    phase_ps = printed_figure(text, f"phase_settling_{step.name}_ps", where)
+    gain_db = printed_figure(text, f"gain_step_{step.name}_db", where)
+    gain_ps = printed_figure(text, f"gain_settling_{step.name}_ps", where)
+    timing = [f"{phase_ps:.0f} ps", f"{gain_db:+.2f} dB", f"{gain_ps:.0f} ps"]
     states = [np.nonzero(codes == code)[0] for code in (step.start, step.end)]
     if min(len(found) for found in states) == 0:
-        return [step.kind, f"{step.start} to {step.end}", "", "", "", f"{step_deg:.2f} deg", f"{settling_ps:.0f} ps"]
+        return [step.kind, f"{step.start} to {step.end}", "", "", f"{step_deg:.2f} deg", *timing]
     first, second = (int(found[0]) for found in states)
     table_deg = float(wrap(phases[second] - phases[first]))
     shown_deg = table_deg + float(wrap(step_deg - table_deg))
-    return [step.kind, f"{step.start} to {step.end}", f"{first} to {second}",
-            f"{float(wrap(targets[second] - targets[first])):.2f} deg", f"{table_deg:.2f} deg",
-            f"{shown_deg:.2f} deg", f"{settling_ps:.0f} ps"]
+    return [step.kind, f"{step.start} to {step.end}", f"{first} to {second}", f"{table_deg:.2f} deg",
+            f"{shown_deg:.2f} deg", *timing]
 
 
-def write(run, table_path, output, source):
-    codes, targets = read_table(table_path)
-    phases = table_phases(table_path)
+def corner_figures(run, codes, targets, phases):
+    """The rows, the slowest settling of each step and track, and the minutes of one corner's run."""
     text = check_log(Path(run) / "command.log")
     rows = [step_row(step, codes, targets, phases, text, f"{run}: {step.kind} step {step.name}")
             for step in steps(codes, targets)]
-    slowest = {kind: printed_figure(text, f"{kind}_settling_ps", run) for kind in ("rtps", "sign")}
-    minutes = cpu_minutes(text, run)
+    slowest = {(kind, track): printed_figure(text, f"{kind}_{track}_settling_ps", run)
+               for kind in ("rtps", "sign") for track in ("phase", "gain")}
+    return rows, slowest, cpu_minutes(text, run)
 
-    heading = ["Step", "Codes", "States", "Target step", "Codes bench step", "Transient step",
-               "Settling time"]
+
+def write(runs, table_path, output, source):
+    """The record of the runs in runs/CORNER for every corner of CORNERS."""
+    codes, targets = read_table(table_path)
+    phases = table_phases(table_path)
+    figures = {corner: corner_figures(Path(runs) / corner, codes, targets, phases) for corner in CORNERS}
+
+    heading = ["Step", "Codes", "States", "Codes bench step at tt", "Transient step", "Phase settling",
+               "Gain step", "Gain settling"]
     lines = [f".. generated by gadwall.switching from {source}; do not edit", "",
              "Code switching", "==============", "",
-             "The output phase of the channel was followed through a code step in a transient at tt,",
+             "The output phase and gain of the channel were followed through a code step in a transient,",
              "on the schematic channel with the extracted rload. A 60 GHz tone of -40 dBm came from a",
              "100 ohm differential source, and the output was terminated in 100 ohm. Every code pin",
              "was driven through 1 kohm from a 25 ps ramp between 0 and vdd_drv, and the pins that",
-             "change moved together. The phase of the output against the source was taken by I/Q",
-             "demodulation over a triangular window of two periods. The settling time runs from the",
-             f"50 % point of the code edge until the phase stays within {TOLERANCE_DEG:g} degree of its final",
-             "value, the mean over the last quarter of the run.", "",
+             "change moved together. The output against the source was taken by I/Q demodulation over",
+             "a triangular window of two periods. Each settling time runs from the 50 % point of the",
+             f"code edge until the phase stays within {TOLERANCE_DEG:g} degree, or the gain within {TOLERANCE_DB:g} dB, of its",
+             "final value, the mean over the last quarter of the run.", "",
              "The rtps step joins the two table states of one sign whose target phases lie furthest",
              "apart, and the sign step toggles the sign bit with the rtps code held. The codes bench",
-             "step is the difference of the table's phases at 60 GHz.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
-    for row in [heading, *rows]:
-        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    lines += ["", f"The slower direction settles in {slowest['rtps']:.0f} ps for the rtps step and in",
-              f"{slowest['sign']:.0f} ps for the sign step. The bench took {minutes:.1f} min of ngspice CPU time."]
-    Path(output).write_text("\n".join(lines) + "\n")
+             "step is the difference of the table's phases at 60 GHz and tt.", ""]
+    for corner in CORNERS:
+        rows, slowest, minutes = figures[corner]
+        title = f"At {corner}"
+        lines += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", ""]
+        for row in [heading, *rows]:
+            lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+        lines += ["", f"The slower direction of the rtps step settles in {slowest['rtps', 'phase']:.0f} ps in phase and",
+                  f"{slowest['rtps', 'gain']:.0f} ps in gain, and that of the sign step in {slowest['sign', 'phase']:.0f} ps and",
+                  f"{slowest['sign', 'gain']:.0f} ps. The run took {minutes:.1f} min of ngspice CPU time.", ""]
+    Path(output).write_text("\n".join(lines).rstrip("\n") + "\n")
 
 
 def main(argv):
     if len(argv) != 4:
-        print("usage: python3 -m gadwall.switching RUN_FOLDER TABLE OUTPUT SOURCE", file=sys.stderr)
+        print("usage: python3 -m gadwall.switching RUNS TABLE OUTPUT SOURCE", file=sys.stderr)
         return 2
     try:
         write(Path(argv[0]), argv[1], argv[2], argv[3])

@@ -185,12 +185,12 @@ def test_system_plots_run_the_sweep_at_typical_and_keep_the_plots_of_a_failed_ru
     assert earlier.read_text() == "earlier run\n"
 
 
-def test_switching_runs_its_own_configuration_at_typical(project):
+def test_switching_runs_its_own_configuration_at_two_corners(project):
     result = make(project, "-n", "switching")
     assert result.returncode == 0, result.stderr
     (sim,) = [line for line in result.stdout.splitlines() if " sim " in line]
     assert sim.split()[1:4] == ["sim", "sweeps/switching.toml", "switching"]
-    assert "--samples 0" in sim and "signoff/channel.toml" not in sim
+    assert "--corner tt,ss_cold" in sim and "--samples 0" in sim and "signoff/channel.toml" not in sim
     assert "-m gadwall.switching" in result.stdout and "doc/switching.rst" in result.stdout
     assert calls(project) == []
 
@@ -202,7 +202,7 @@ def test_switching_keeps_the_record_of_a_failed_run(project, stub_exit):
     shutil.copy(ROOT / "tables" / "code_table.csv", project / "tables")
     result = make(project, "switching", stub_exit=stub_exit)
     assert result.returncode != 0
-    assert calls(project) == ["sim sweeps/switching.toml switching --samples 0 --out build/switching"]
-    if stub_exit == 0:
-        assert "gadwall.switching: build/switching/spec/switching/tt/command.log" in result.stderr
+    assert calls(project) == ["sim sweeps/switching.toml switching --corner tt,ss_cold --samples 0 -j 2 "
+                              "--out build/switching"]
+    assert "gadwall.switching: build/switching/spec/switching/tt/command.log" in result.stderr
     assert earlier.read_text() == "earlier run\n"
