@@ -462,3 +462,36 @@ Makefile targets on two .PHONY lines
   line, and the Makefile test, which reads the first .PHONY line as the list of targets, failed
   because plain `make` listed three targets that the line did not hold.
   Fix: every target stands on the one .PHONY line.
+
+Code edges moved the buffer current
+  Cause, shown by a transient at tt without a tone (10 ps steps, every code pin driven through
+  1 kohm with a 25 ps edge): a code edge switches bank capacitance under the varactor gates and
+  kicks the gate bias, and with it the hybrid and the rtps side of each output dc block. The
+  edge 0 to 31, which turns every varactor to C_max at once, took the gate bias from 1.093 V
+  down to 0.967 V, and 31 to 0 up to 1.246 V. The 20 kohm at each buffer input could not hold
+  the node between the two dc blocks, so the kick reached the buffer bases, 53 mV down 0.2 ns
+  after the edge and 12 mV up 1.5 to 2 ns after it. The buffer current fell to 1.2 mA and then
+  averaged 5.81 mA from 1 to 5 ns after 0 to 31, against 5.07 mA settled, and 4.23 mA after
+  31 to 0, after a peak of 13.3 mA. The table's widest step (35 to 63) gave 5.73 mA, and a
+  sign step left the gate bias alone. Under a 60 GHz tone the gain settled within 0.1 dB
+  4.68 ns after 0 to 31 and the phase within 1 degree after 2.13 ns.
+  Attempt 1: 2 kohm in place of each 20 kohm. The buffer current still averaged 5.76 mA from 1 to
+  5 ns after 0 to 31, because the kick passes the dc blocks as an edge, and a resistor small
+  enough to hold it would load the 50 ohm interface.
+  Attempt 2: the gate-bias divider at five times its current (0.4 mA). The buffer current
+  averaged 5.74 mA, because the kick itself did not shrink, and the rppd end resistance moved the
+  gate bias to 1.075 V.
+  Attempt 3: four times the gate-bias bypass (5.4 pF). The kick fell to 53 mV and the buffer
+  current averaged 5.31 mA.
+  Attempt 4: 200 or 600 pH from each buffer input to vss in place of the 20 kohm. The buffer
+  current averaged 5.08 mA and stayed within 1 % of its settled value from 0.2 to 1.1 ns after
+  the edge.
+  Fix: 400 pH from each buffer input to vss, and the gate-bias bypass doubled to 2.7 pF, which
+  holds the kick to 69 mV down and 72 mV up. The buffer current stays within 1 % from 0.24 ns
+  after the edge. Under the tone the step 0 to 31 settles in 1.16 ns in phase and 1.07 ns in
+  gain, against 1.56 and 1.47 ns with the inductors and the old bypass. The divider at four times
+  its current as well gave 1.19 and 1.09 ns, so it stays at 80 uA. The inductor costs the buffer
+  0.08 dB of gain at 60 GHz and takes its input return loss from 15.4 to 13.5 dB, and the rtps
+  into the buffer keeps its range (170.9 degrees) and its loss swing (3.77 dB) at tt. The
+  gate_peak figure at ff_cold, whose windows start 100 ps after a code edge, carried part of the
+  kick and falls from 1.284 V to 1.247 V.
