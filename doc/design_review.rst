@@ -449,3 +449,18 @@ bench).
      - None. The mode conversion stays about 50 dB below the differential gain, and the
        datasheet states the common-mode gain.
      - The band bench's common-mode figures at every corner.
+   * - DR38
+     - serious
+     - RTPS code edges kick the varactor gate bias, whose divider (3.94 kohm on 1.35 pF)
+       recovers in about 5 ns, and the kick reaches the buffer bases through the RTPS output dc
+       block onto a node held by 20 kohm. At tt the buffer current averaged 5.81 mA over 1 to
+       5 ns after the edge 0 to 31 and 4.23 mA after 63 to 32, against 5.07 mA settled. The
+       switching record followed the phase only, and the power row was measured inside the
+       disturbance.
+     - 400 pH from each buffer input to vss holds the node between the two dc blocks, so the
+       buffer current stays within 1 % of its settled value from 0.24 ns after the edge. The
+       gate-bias bypass is doubled to 2.7 pF, which holds the kick to about 70 mV. The
+       switching bench times the gain within 0.1 dB beside the phase within 1 degree. The
+       power bench keeps its windows, which now read 52.1 mW at tt against 51.7 mW settled.
+     - The settling row at tt (the step 0 to 31 and the sign step 31 to 63), and the record of
+       make switching at tt and ss_cold.
