@@ -31,7 +31,7 @@ help:
 	@echo "make model-params writes the model's parameters at every corner into models/params (long)"
 	@echo "make macro       steers the four-channel macro over every degree at tt and writes doc/macro (long)"
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt, long)"
-	@echo "make switching   times the settling after a code step and writes doc/switching.rst (long)"
+	@echo "make switching   times the phase and gain settling after a code step at tt and ss_cold, doc/switching.rst (long)"
 	@echo "make example     prints one state of the model and steers four channels (ARGS=\"tt 5 30\")"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 	@echo "(long) marks a target that takes more than a few minutes, with its times in the README"
@@ -178,12 +178,14 @@ macro: $(VENV)/ready layout
 	  --out build/macro
 	$(PYTHON) -m gadwall.macro build/macro/spec/macro/tt doc/macro "$(MACRO_SOURCE)"
 
-# phase settling after the largest rtps step and the sign step, both ways, at tt; the record in
-# doc/switching.rst is committed
+# phase and gain settling after the largest rtps step and the sign step, both ways, at tt and
+# ss_cold; the record in doc/switching.rst is committed
+# signoff sim exits 1 when a corner's run fails, so a run that gave no record is found by the writer
 switching: $(VENV)/ready layout
-	$(SIGNOFF) sim sweeps/switching.toml switching --samples 0 --out build/switching
-	$(PYTHON) -m gadwall.switching build/switching/spec/switching/tt tables/code_table.csv doc/switching.rst \
-	  "the switching bench at tt, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
+	rm -rf build/switching
+	-$(SIGNOFF) sim sweeps/switching.toml switching --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/switching
+	$(PYTHON) -m gadwall.switching build/switching/spec/switching tables/code_table.csv doc/switching.rst \
+	  "the switching bench at tt and ss_cold, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
 
 # one table state of the model at 60 GHz and four such channels steered, from models/params
 ARGS ?=

@@ -16,7 +16,7 @@ def bench(name):
 
 
 # each command bench and the arguments signoff gives it
-BENCHES = {"warm": ["states"], "model": None, "kick": None, "p1db": None, "switching": None}
+BENCHES = {"warm": ["states"], "model": None, "kick": None, "p1db": None, "switching": ["settling"]}
 
 
 def run_main(name):
