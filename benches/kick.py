@@ -1,6 +1,9 @@
 """Kick the channel at codes 0 and 63 with benches/kick.sp, each code in an ngspice run of its own.
 
-signoff runs this as a command bench in $SIGNOFF_DIR, once for each corner and sample.
+    python3 benches/kick.py [common]
+
+signoff runs this as a command bench in $SIGNOFF_DIR, once for each corner and sample. With
+common, both inputs are kicked together and the ring is judged against the common-mode output.
 """
 
 import os
@@ -22,6 +25,12 @@ RING = ("ring_ratio", "kick_peak_mv")
 # ngspice takes a transient's operating point from a source's dc value and only notes it, so a
 # code set in the pwl alone is kicked while the code pins are still switching
 STALE_START = "dc value used for op instead of transient time=0 value"
+# the lines of kick.sp that the common-mode kick replaces, each found exactly once
+COMMON = {
+    ".include benches/kick_source.spice": ".include benches/kick_common_source.spice",
+    'echo "ring_ratio = $&ring"': 'echo "ring_ratio = $&ring_common"',
+    "let peak = 1e3 * early": "let peak = 1e3 * early_common",
+}
 
 
 def set_code(control, code):
@@ -36,6 +45,17 @@ def set_code(control, code):
         raise MeasurementError("the kick deck must leave vcode to benches/kick.py")
     lines = [f"alter vcode dc = {code}", f"alter @vcode[pwl] = [ 0 {code} 1 {code} ]"]
     return control.replace(".control\n", ".control\n" + "\n".join(lines) + "\n", 1)
+
+
+def common_mode(netlist, control):
+    """The netlist and control section of kick.sp turned into the common-mode kick."""
+    parts = [netlist, control]
+    for old, new in COMMON.items():
+        counts = [part.splitlines().count(old) for part in parts]
+        if sum(counts) != 1:
+            raise MeasurementError(f"the kick deck must hold the line {old!r} exactly once")
+        parts = [part.replace(old, new) for part in parts]
+    return tuple(parts)
 
 
 def code_deck(title, includes, netlist, control, code):
@@ -75,10 +95,19 @@ def run_codes(folder, includes, title, netlist, control):
     return logs
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def main(argv):
+    if argv not in ([], ["common"]):
+        print("usage: python3 benches/kick.py [common]", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        print("kick: no run folder in SIGNOFF_DIR", file=sys.stderr)
+        return 2
     try:
-        logs = run_codes(folder, warm.signoff_includes(), *warm.split_deck(BENCH))
+        title, netlist, control = warm.split_deck(BENCH)
+        if argv:
+            netlist, control = common_mode(netlist, control)
+        logs = run_codes(folder, warm.signoff_includes(), title, netlist, control)
         lines = report(logs)
     except (MeasurementError, subprocess.TimeoutExpired) as error:
         print(f"kick: {error}", file=sys.stderr)
@@ -88,4 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

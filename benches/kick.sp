@@ -1,5 +1,5 @@
 gadwall-phaser kick at the input, real terminations
-.include benches/fixture.spice
+.include benches/supply.spice
 .include benches/kick_source.spice
 
 .control

@@ -1,5 +1,5 @@
 gadwall-phaser stability, all 64 codes from 1 to 453 ghz in 4 ghz steps
-.include benches/fixture.spice
+.include benches/supply.spice
 .include benches/ports.spice
 .control
 optran 1 1 1 0 1u 0
@@ -22,6 +22,15 @@ if run_sign lt 1
   echo "i_buffer_p_ma = $&stage"
   let stage = 1e3 * abs(l.xchannel.xbuffer.xlen.l1#branch)
   echo "i_buffer_n_ma = $&stage"
+  * headroom behind the supply network
+  let drop = 1e3 * (v(vdd) - v(vdd_chip) + v(vss_chip))
+  echo "supply_drop_mv = $&drop"
+  let lna_vce_min = min(v(xchannel.xlna.c1p) - v(xchannel.xlna.e1p), v(xchannel.xlna.c1n) - v(xchannel.xlna.e1n))
+  echo "lna_vce_min = $&lna_vce_min"
+  let sign_vce_gm_min_v = min(v(xchannel.xsign.tail_p) - v(xchannel.xsign.emitter_p), v(xchannel.xsign.tail_n) - v(xchannel.xsign.emitter_n))
+  echo "sign_vce_gm_min_v = $&sign_vce_gm_min_v"
+  let buffer_vce_min = min(v(xchannel.xbuffer.c1p) - v(xchannel.xbuffer.e1p), v(xchannel.xbuffer.c1n) - v(xchannel.xbuffer.e1n))
+  echo "buffer_vce_min = $&buffer_vce_min"
 end
 setplot const
 let all_codes = vector(64)

@@ -45,6 +45,8 @@ LEAVE = ("xrtps",)
 # and the nets on the channel's supply, reference and rf pins, from its instance line in the
 # fixture; the code pins follow the code, so a start from another code would pull them wrong
 FIXTURE = ROOT / "benches" / "fixture.spice"
+# the stability deck runs the channel behind its supply network instead
+FIXTURES = (FIXTURE, ROOT / "benches" / "supply.spice")
 CODE_PINS = ("code0", "code1", "code2", "code3", "code4", "sign")
 TIMEOUT_S = 1800
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
@@ -93,6 +95,15 @@ def run(folder, name, deck):
     return text
 
 
+def fixture_of(netlist):
+    """The one channel fixture that a deck's netlist includes."""
+    found = [path for path in FIXTURES
+             if f".include {path.relative_to(ROOT)}" in (line.strip() for line in netlist.splitlines())]
+    if len(found) != 1:
+        raise MeasurementError(f"expected one channel fixture in the deck, found {len(found)}")
+    return found[0]
+
+
 def pin_nets(path):
     """The nets of the channel instance's pins but ground and the code pins, from its one line
     in the fixture."""
@@ -115,7 +126,7 @@ def sweep(folder, bench, title, includes, netlist, control, sign, point):
     """Run the deck over the codes of one sign from that sign's operating point."""
     name = f"run_{sign}"
     (folder / f"start_{sign}.inc").write_text(
-        "\n".join(nodesets(point, WITHIN, LEAVE, pin_nets(FIXTURE))) + "\n")
+        "\n".join(nodesets(point, WITHIN, LEAVE, pin_nets(fixture_of(netlist)))) + "\n")
     if control.count(ALL_SIGNS) != 1:
         raise MeasurementError(f"{bench}.sp: expected one line '{ALL_SIGNS}'")
     solver = "" if bench in SPARSE else ".options klu\n"

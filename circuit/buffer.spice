@@ -41,8 +41,10 @@ xq1n_8 c1n bn e1n vss npn13G2 Nx=1
 xq1n_9 c1n bn e1n vss npn13G2 Nx=1
 xq1n_10 c1n bn e1n vss npn13G2 Nx=1
 * omega_t times le gives the 50 ohm input resistance
-xlep e1p vss ind l=36p
-xlen e1n vss ind l=36p
+xlep e1p tail ind l=36p
+xlen e1n tail ind l=36p
+* the joined emitters reach vss through a tail that only the common mode sees
+xltail tail vss ind l=120p
 
 * cascode
 xq2p colp vcas c1p vss npn13G2 Nx=10
@@ -59,6 +61,9 @@ xcoutp colp out_p cap_cmim w=7.9u l=7.9u
 xcoutn coln out_n cap_cmim w=7.9u l=7.9u
 
 * local bypass
+* 2.7 pf returns the load current at the cell
+xcdd1 vdd vss cap_cmim w=30u l=30u
+xcdd2 vdd vss cap_cmim w=30u l=30u
 xccas vcas vss cap_cmim w=20u l=20u
 xcvb vb vss cap_cmim w=10u l=10u
 

@@ -30,8 +30,11 @@ xq1n_4 c1n bn e1n vss npn13G2 Nx=1
 xq1n_5 c1n bn e1n vss npn13G2 Nx=1
 xq1n_6 c1n bn e1n vss npn13G2 Nx=1
 * omega_t times le gives the 50 ohm input resistance
-xlep e1p vss ind l=32p
-xlen e1n vss ind l=32p
+xlep e1p tail ind l=32p
+xlen e1n tail ind l=32p
+* the joined emitters reach vss through a tail that only the common mode sees
+* 150 ph lowers the common-mode gain about 8 db, and its 3.8 ohm drops about 18 mv of dc
+xltail tail vss ind l=150p
 
 * cascode
 * low current density in the upper device keeps v_ce of the lower one at ss_cold
@@ -54,6 +57,9 @@ xrdcp out_p vss vss rppd w=0.5u l=38u
 xrdcn out_n vss vss rppd w=0.5u l=38u
 
 * local bypass
+* 2.7 pf returns the load current at the cell
+xcdd1 vdd vss cap_cmim w=30u l=30u
+xcdd2 vdd vss cap_cmim w=30u l=30u
 xccas vcas vss cap_cmim w=20u l=20u
 xcvb vb vss cap_cmim w=10u l=10u
 

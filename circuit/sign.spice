@@ -39,8 +39,10 @@ xqg_n_8 tail_n base_n emitter_n vss npn13G2 Nx=1
 xqg_n_9 tail_n base_n emitter_n vss npn13G2 Nx=1
 xqg_n_10 tail_n base_n emitter_n vss npn13G2 Nx=1
 * omega_t times le sets the input resistance near 50 ohm
-xle_p emitter_p vss ind l=44p
-xle_n emitter_n vss ind l=44p
+xle_p emitter_p emitter_tail ind l=44p
+xle_n emitter_n emitter_tail ind l=44p
+* common-mode tail, kept short because the stage's v_ce sets the channel's headroom
+xltail emitter_tail vss ind l=40p
 
 * commutating quad
 * nx=5 keeps the current density low, so the transconductor keeps 0.45 v of v_ce at ss_cold

@@ -43,7 +43,9 @@ def centre_responses(folder, codes):
 
 def states(folder):
     codes, targets = read_table(TABLE)
-    responses = centre_responses(folder, codes)
+    networks = [load(folder, code) for code in codes]
+    centre = np.array([n.s[at_frequency(n, CENTRE)] for n in networks])
+    responses = centre[:, 1, 0]
     gains = gain_db(responses)
     errors = state_errors(phase_deg(responses), targets)
     for state, (code, gain, error) in enumerate(zip(codes, gains, errors)):
@@ -53,7 +55,22 @@ def states(folder):
         "s21_max_db": float(gains.max()),
         "rms_phase_deg": rms_phase_error(phase_deg(responses), targets),
         "rms_gain_db": rms_gain_error(gains),
+        **mode_figures(centre),
     }
+
+
+def mode_figures(centre):
+    """Sdd21 over Scc21, Sdc21 and Scd21 in dB, lowest over the states.
+
+    centre holds the mixed-mode S of each state at one frequency, ports d_in, d_out, c_in, c_out.
+    """
+    differential = gain_db(centre[:, 1, 0])
+    with np.errstate(divide="ignore"):
+        return {
+            "cmrr_db": float((differential - gain_db(centre[:, 3, 2])).min()),
+            "conversion_dc_db": float((differential - gain_db(centre[:, 1, 2])).min()),
+            "conversion_cd_db": float((differential - gain_db(centre[:, 3, 0])).min()),
+        }
 
 
 def band(folder):
