@@ -28,7 +28,7 @@ STALE_START = "dc value used for op instead of transient time=0 value"
 # the lines of kick.sp that the common-mode kick replaces, each found exactly once
 COMMON = {
     ".include benches/kick_source.spice": ".include benches/kick_common_source.spice",
-    'echo "ring_ratio = $&ring"': 'echo "ring_ratio = $&ring_common"',
+    "let ring = max(late, late_common) / early": "let ring = max(late, late_common) / early_common",
     "let peak = 1e3 * early": "let peak = 1e3 * early_common",
 }
 
@@ -99,8 +99,10 @@ def main(argv):
     if argv not in ([], ["common"]):
         print("usage: python3 benches/kick.py [common]", file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    # Path("") is the working folder, so an empty name is refused before it becomes one
+    name = os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
         print("kick: no run folder in SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:

@@ -24,6 +24,7 @@ echo "port_dc_ua = $&port_dc"
 
 * kick
 .include benches/kick_ring.spice
+let ring = max(late, late_common) / early
 echo "ring_ratio = $&ring"
 let peak = 1e3 * early
 echo "kick_peak_mv = $&peak"

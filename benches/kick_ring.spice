@@ -8,7 +8,4 @@ let common = abs(v(rfout_p) + v(rfout_n)) / 2
 let early = vecmax(out * (time le early_end))
 let late = vecmax(out * (time ge late_start))
 let late_common = vecmax(common * (time ge late_start))
-let ring = max(late, late_common) / early
-* a common-mode kick is judged against the common-mode output
 let early_common = vecmax(common * (time le early_end))
-let ring_common = max(late, late_common) / early_common

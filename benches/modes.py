@@ -74,8 +74,10 @@ def block_deck(block, includes):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    # Path("") is the working folder, so an empty name is refused before it becomes one
+    name = os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
         print("modes: no run folder in SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:

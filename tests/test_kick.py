@@ -15,7 +15,8 @@ kick = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(kick)
 
 BENCH = ROOT / "benches" / "kick.sp"
-FIXTURE = ROOT / "benches" / "fixture.spice"
+FIXTURE = ".include benches/supply.spice"
+CODE_PINS = ROOT / "benches" / "code_pins.spice"
 SOURCE = "benches/kick_source.spice"
 RING = "benches/kick_ring.spice"
 CONFIG = ROOT / "signoff" / "channel.toml"
@@ -41,11 +42,14 @@ def kick_limit():
     return row["max"]
 
 
-def resonator_parts():
+def resonator_parts(common=False):
     """Netlist of the bench without the channel's fixture, and its control section from the kick
     on, with the windows and the stop time printed."""
     _, netlist, control = kick.warm.split_deck(BENCH)
-    netlist = [line for line in netlist.splitlines() if line.strip() != ".include benches/fixture.spice"]
+    if common:
+        netlist, control = kick.common_mode(netlist, control)
+    assert netlist.splitlines().count(FIXTURE) == 1
+    netlist = [line for line in netlist.splitlines() if line.strip() != FIXTURE]
     control = control.splitlines()
     end = control.index(".endc")
     return "\n".join(netlist) + "\n", "\n".join([
@@ -54,15 +58,17 @@ def resonator_parts():
         "let stop = vecmax(time)", 'echo "stop = $&stop"', *control[end:], ""])
 
 
-def resonator(inductance, damping=""):
+def resonator(inductance, damping="", both=False):
     """A series LC at 300 GHz from rfin_p to rfout_p, with the fixture's code source.
 
     damping is "" for none, or "high" or "low" for 1k in series that a switch shorts while the
-    code is high or low.
+    code is high or low. both puts the same LC from rfin_n to rfout_n.
     """
     capacitance = 1.0 / ((2 * np.pi * RESONANCE) ** 2 * inductance)
-    (code_source,) = [line for line in FIXTURE.read_text().splitlines() if line.startswith("vcode ")]
+    (code_source,) = [line for line in CODE_PINS.read_text().splitlines() if line.startswith("vcode ")]
     lines = [code_source, f"lres rfin_p mid {inductance:.6e}"]
+    if both:
+        lines += [f"lres_n rfin_n mid_n {inductance:.6e}", f"cres_n mid_n rfout_n {capacitance:.6e}"]
     if not damping:
         return lines + [f"cres mid rfout_p {capacitance:.6e}"]
     lines.append(f"cres tail rfout_p {capacitance:.6e}")
@@ -72,10 +78,10 @@ def resonator(inductance, damping=""):
                     f".model shorting sw vt={threshold} vh=0 ron=1m roff=1e12"]
 
 
-def run_kick(tmp_path, circuit):
+def run_kick(tmp_path, circuit, common=False):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    netlist, control = resonator_parts()
+    netlist, control = resonator_parts(common)
     options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
     (tmp_path / "benches").symlink_to(ROOT / "benches")
     logs = kick.run_codes(tmp_path, f".options {options}\n", "kick set-up on a known resonator",
@@ -211,3 +217,59 @@ def test_spice_numbers():
     assert number("1") == 1.0
     with pytest.raises(ValueError):
         number("2x")
+
+
+def test_the_common_kick_drives_both_inputs_and_judges_the_common_output():
+    _, netlist, control = kick.warm.split_deck(BENCH)
+    netlist, control = kick.common_mode(netlist, control)
+    assert ".include benches/kick_common_source.spice" in netlist.splitlines()
+    assert ".include benches/kick_source.spice" not in netlist.splitlines()
+    assert "let ring = max(late, late_common) / early_common" in control.splitlines()
+    assert "let peak = 1e3 * early_common" in control.splitlines()
+    source = (ROOT / "benches" / "kick_common_source.spice").read_text().split()
+    assert source[source.index("rin_p") + 1] == "kick" and source[source.index("rin_n") + 1] == "kick"
+    assert "method=trap" in source[source.index(".options") + 1]
+
+
+def test_a_deck_that_lacks_or_repeats_a_common_mode_line_fails():
+    _, netlist, control = kick.warm.split_deck(BENCH)
+    with pytest.raises(MeasurementError, match="kick_source"):
+        kick.common_mode(netlist.replace(".include benches/kick_source.spice", ""), control)
+    with pytest.raises(MeasurementError, match="early"):
+        kick.common_mode(netlist, control + "let peak = 1e3 * early\n")
+
+
+def test_a_light_common_ring_fails_the_kick_common_row(tmp_path):
+    figures = run_kick(tmp_path, resonator(LIGHT, both=True), common=True)
+    early, ratio = expected(figures, LIGHT)
+    assert figures["kick_peak_code0_mv"] == pytest.approx(1e3 * early, rel=0.02)
+    assert figures["ring_ratio"] == pytest.approx(ratio, rel=0.02)
+    assert figures["ring_ratio"] > 10 * kick_limit()
+
+
+def test_a_damped_common_ring_meets_the_kick_common_row(tmp_path):
+    figures = run_kick(tmp_path, resonator(DAMPED, both=True), common=True)
+    early, _ = expected(figures, DAMPED)
+    assert figures["kick_peak_code63_mv"] == pytest.approx(1e3 * early, rel=0.02)
+    assert figures["ring_ratio"] < 1e-6
+
+
+def test_the_common_kick_row_keeps_the_kick_row_limit():
+    config = tomllib.loads(CONFIG.read_text())
+    (row,) = [spec for spec in config["spec"] if spec["name"] == "kick_common"]
+    assert row["max"] == kick_limit() and row["corners"] == ["ff_cold"]
+    (bench,) = [bench for bench in config["bench"] if bench["name"] == "kick_common"]
+    assert bench["command"] == "python3 benches/kick.py common"
+
+
+@pytest.mark.parametrize("argv", [["differential"], ["common", "common"]])
+def test_an_unknown_mode_is_refused(argv, capsys):
+    assert kick.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_an_empty_run_folder_is_refused(monkeypatch, tmp_path, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", "")
+    assert kick.main(["common"]) == 2
+    assert list(tmp_path.iterdir()) == []

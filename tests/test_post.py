@@ -482,3 +482,83 @@ def test_an_empty_run_folder_is_not_the_working_folder(monkeypatch, tmp_path, ca
     monkeypatch.setenv("SIGNOFF_DIR", "")
     assert post.main(["states"]) == 2
     assert "no run folder ''" in capsys.readouterr().err
+
+
+def mode_state(worst):
+    """Mixed-mode S at 57, 60 and 64 GHz of one state for the states bench's mode figures.
+
+    Every term that could be taken for another has a value of its own, and worst sets the
+    state's poorer values at 60 GHz.
+    """
+    sdd21 = 10 ** (10 / 20) * np.exp(0.3j)
+    mixed = np.zeros((3, 4, 4), complex)
+    mixed[:, 1, 0] = sdd21
+    mixed[:, 0, 0] = mixed[:, 1, 1] = 0.1
+    mixed[:, 2, 2] = mixed[:, 3, 3] = 0.6
+    mixed[:, 3, 2] = 0.25 * sdd21
+    mixed[:, 1, 2] = 0.01 * sdd21
+    mixed[:, 3, 0] = 0.003 * sdd21
+    # reverse and transposed terms that the figures must not read
+    mixed[:, 2, 3] = mixed[:, 2, 1] = mixed[:, 0, 3] = mixed[:, 0, 2] = 0.5 * sdd21
+    # common-mode gain above the differential one away from 60 GHz does not count
+    mixed[0, 3, 2] = mixed[2, 3, 2] = 4.0 * sdd21
+    if "common" in worst:
+        mixed[1, 3, 2] = 0.5 * sdd21
+    if "dc" in worst:
+        mixed[1, 1, 2] = 0.05 * sdd21
+    if "cd" in worst:
+        mixed[1, 3, 0] = 0.02 * sdd21
+    return mixed
+
+
+def write_table(path):
+    path.write_text("state,target_deg,sign,code\n" + "".join(
+        f"{state},{11.25 * state:.2f},{code // 32},{code % 32}\n"
+        for state, code in enumerate(STATE_CODES)))
+
+
+def test_states_mode_figures_of_plain_states(run):
+    write_table(post.TABLE)
+    for code in STATE_CODES:
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], mode_state(()))
+    figures = post.states(run)
+    assert figures["cmrr_db"] == pytest.approx(20 * np.log10(4.0))
+    assert figures["conversion_dc_db"] == pytest.approx(40.0)
+    assert figures["conversion_cd_db"] == pytest.approx(-20 * np.log10(0.003))
+    assert figures["s21_min_db"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first, second", [(3, 28), (28, 3)])
+def test_states_mode_figures_take_the_worst_state_in_both_orders(run, first, second):
+    write_table(post.TABLE)
+    worst = {first: ("common", "cd"), second: ("dc",)}
+    for state, code in enumerate(STATE_CODES):
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], mode_state(worst.get(state, ())))
+    figures = post.states(run)
+    assert figures["cmrr_db"] == pytest.approx(20 * np.log10(2.0))
+    assert figures["conversion_dc_db"] == pytest.approx(-20 * np.log10(0.05))
+    assert figures["conversion_cd_db"] == pytest.approx(-20 * np.log10(0.02))
+
+
+def test_the_common_mode_rejection_is_differential_over_common():
+    centre = np.zeros((2, 4, 4), complex)
+    centre[:, 1, 0] = 1.0
+    centre[:, 3, 2] = [0.5, 2.0]
+    centre[:, 1, 2] = centre[:, 3, 0] = 0.1
+    assert post.mode_figures(centre)["cmrr_db"] == pytest.approx(-20 * np.log10(2.0))
+    centre[1, 3, 2] = 0.0
+    assert post.mode_figures(centre)["cmrr_db"] == pytest.approx(20 * np.log10(2.0))
+
+
+def test_states_fail_on_a_garbled_or_missing_state(run):
+    write_table(post.TABLE)
+    for code in STATE_CODES:
+        write_mixed(run / f"sp_{code}.txt", [57e9, 60e9, 64e9], mode_state(()))
+    shutil.copy(CASES / "garbled.txt", run / f"sp_{STATE_CODES[11]}.txt")
+    assert post.main(["states", str(run)]) == 1
+    shutil.copy(CASES / "truncated.txt", run / f"sp_{STATE_CODES[11]}.txt")
+    with pytest.raises(MeasurementError):
+        post.states(run)
+    (run / f"sp_{STATE_CODES[11]}.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.states(run)
