@@ -41,8 +41,10 @@ xqg_n_10 tail_n base_n emitter_n vss npn13G2 Nx=1
 * omega_t times le sets the input resistance near 50 ohm
 xle_p emitter_p emitter_tail ind l=44p
 xle_n emitter_n emitter_tail ind l=44p
-* common-mode tail, kept short because the stage's v_ce sets the channel's headroom
-xltail emitter_tail vss ind l=40p
+* the joined emitters reach vss through a tail that only the common mode sees
+* the stage is driven from the lna collector, so the tail does little at 60 ghz, but below
+* 100 ph the common-mode loop through the ground bump leaves mu under 1 near 93 ghz at ff_cold
+xltail emitter_tail vss ind l=100p
 
 * commutating quad
 * nx=5 keeps the current density low, so the transconductor keeps 0.45 v of v_ce at ss_cold

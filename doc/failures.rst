@@ -416,13 +416,22 @@ Noise sweep wrote no spectrum
   names start again at noise1.
 
 Common-mode gain above the differential gain
-  Cause, read from the netlists and not isolated by a run: the lna, the sign stage's
-  transconductor and the buffer are pseudo-differential, each side with its own emitter
-  inductor to ground, so a common-mode input is amplified as much as a differential one. In
-  the band bench Scc21 of the worst table state lies 1.8 to 3.0 dB
-  above Sdd21 at 60 GHz over the four corners, while Sdc21 stays about 50 dB below Sdd21.
-  Fix: none, and no row asks for one. A common-mode signal from the antenna feed reaches the
-  combiner with a little more gain than the differential one.
+  Cause, shown by block runs in both modes: the rtps, not the pseudo-differential stages.
+  The benches of sweeps/modes.toml run the lna, the sign stage, the rtps and the buffer each
+  alone between four single-ended 50 ohm ports (schematic stages, extracted rload) and cascade
+  the four results. Alone, the lna, the sign stage and the buffer pass the common mode 0.17,
+  0.67 and 0.32 dB below their differential gain at tt (0.16 to 0.68 dB at every corner), as
+  stages with uncoupled halves should. The rtps loses 5.5, 8.8 and 8.3 dB in the differential
+  mode at codes 0, 16 and 31, following its loads through resonance, but 6.1 to 6.8 dB in the
+  common mode at every one of them, so at codes 16 and 31 the common mode passes it 2.4 and
+  1.5 dB better (1.9 to 2.8 dB at code 16 over the corners). The cascade gives Scc21 over
+  Sdd21 of -1.6, +1.5 and +0.4 dB at codes 0, 16 and 31 at tt, and the channel's worst table
+  state reads +1.8 to +3.0 dB over the corners. A what-if with 100 pF from each control node
+  of the drawn bank to vss moved the rtps's Sdd21 by less than 0.01 dB and its Scc21 at code
+  31 from -6.8 to -24.4 dB, so the control nodes, which the two arms share, set the common-mode
+  load and leave the differential one alone. That the varactors then hang from the inverters'
+  output resistance in the common mode is read from the netlist.
+  Fix: the rtps is left as it is, and each stage gets a common-mode tail (below).
 
 Macro start without the thermal nodes
   Cause: each steering run of the macro bench starts its four channels from .nodeset lines
