@@ -443,9 +443,68 @@ bench).
      - The minutes line of the macro bench at every corner, which .ci/run prints.
    * - DR37
      - minor
-     - The lna, the sign transconductor and the buffer are pseudo-differential, and each half
-       of the combiner is a single-ended Wilkinson, so a common-mode signal from the feed
-       reaches the combiner port with about 2 dB more gain than the differential one.
-     - None. The mode conversion stays about 50 dB below the differential gain, and the
-       datasheet states the common-mode gain.
-     - The band bench's common-mode figures at every corner.
+     - A common-mode signal from the feed reaches the combiner port with 1.8 to 3.0 dB more
+       gain than the differential one, and each half of the combiner, a single-ended
+       Wilkinson, passes it. Block runs in both modes show the stages passing the common mode
+       0.2 to 0.7 dB below their differential gain, and the rtps losing 6.1 to 6.8 dB in the
+       common mode at every code while its differential loss follows the loads to 8.8 dB.
+     - A common-mode tail in the lna, the sign transconductor and the buffer (DR49). The
+       rtps is unchanged.
+     - cmrr at every corner, the band bench's common-mode figures, and the block runs of
+       sweeps/modes.toml.
+
+Cases from the supply network and the common mode
+-------------------------------------------------
+
+The stability, kick and headroom figures are taken behind a package and bump model
+(benches/supply.spice): vdd and vdd_drv each through 200 pH and 0.5 ohm, vss through 20 pH
+and 0.1 ohm to bench ground, the rf ports and the code drivers on bench ground. The cases
+below were run on the schematic channel with the extracted rload.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 24 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR39
+     - serious
+     - The cause given for the common-mode gain (pseudo-differential stages) was read, not run,
+       and is wrong: alone, each stage passes the common mode 0.2 to 0.7 dB below its
+       differential gain, and the rtps, whose shared control nodes set only its common-mode
+       load, passes it 1.5 to 2.8 dB better than the differential mode at its lossy codes.
+       Every stability and kick run fed vdd and vss from ideal sources, and the lna and buffer
+       had no local bypass. Mode conversion came from nominal runs only.
+     - The cause from block runs in both modes (doc/failures.rst). The stability and kick
+       benches run behind the supply network, and the lna and buffer each get 2.7 pF from vdd
+       to vss. The states bench prints Sdd21 over Sdc21 and over Scd21 in every sample.
+     - stability, stability_above_20, kick and kick_common behind the network; the states
+       bench's conversion_dc_db and conversion_cd_db in the rms_phase samples (nominal 64.7
+       and 56.4 dB at tt, but 26.5 to 42.3 and 19.9 to 37.7 dB over 20 samples at tt, and
+       24.7 to 41.4 and 18.9 to 36.7 dB at ss_hot); the block runs of sweeps/modes.toml.
+   * - DR48
+     - serious
+     - The network drops about 17 mV (16.7 mV at tt, 16.6 mV at ss_cold) off the channel's
+       supply, and the tails below raise each stage's emitters, so the lowest V_CE of 0.480 V
+       at ss_cold could fall below 0.45 V.
+     - The headroom rows read V_CE from the channel's operating point behind the network
+       (stability bench, code 0), which carries the channel's own current through it. vcas
+       keeps following vdd: the lowest V_CE is the sign transconductor's, whose quad bases hang
+       from vdd through signdrv and not from vcas, and the lna and buffer keep 50 mV over the
+       limit.
+     - headroom_lna, headroom_sign and headroom_buffer at every corner: 0.505, 0.468 and
+       0.501 V at ss_cold.
+   * - DR49
+     - serious
+     - Behind the network a common-mode loop closes through the ground bump. Without tails
+       mu of the common mode is -1.47 at 61 GHz at ff_cold and a common-mode kick grows to a
+       ring ratio of 2.98, which the S-parameter rows of an ideally fed channel cannot see.
+     - A tail inductor from the joined emitter inductors to vss in each stage (150, 100 and
+       120 pH in the lna, the sign transconductor and the buffer), which the differential mode
+       does not see. Sdd21 over Scc21 of the table states is then 13.8 dB or more at 60 GHz.
+       With the inductor model's Q resistance at DC the tails lower the stage currents and
+       S21 by up to 3.4 dB (doc/failures.rst).
+     - cmrr at every corner, and kick_common at ff_cold behind the network.

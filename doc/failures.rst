@@ -431,7 +431,9 @@ Common-mode gain above the differential gain
   31 from -6.8 to -24.4 dB, so the control nodes, which the two arms share, set the common-mode
   load and leave the differential one alone. That the varactors then hang from the inverters'
   output resistance in the common mode is read from the netlist.
-  Fix: the rtps is left as it is, and each stage gets a common-mode tail (below).
+  Fix: the rtps is left as it is, and each stage gets a common-mode tail (below). The lowest
+  differential over common-mode S21 of the table states at 60 GHz is then 17.3, 13.8, 16.7
+  and 20.4 dB at tt, ss_hot, ss_cold and ff_cold (cmrr row).
 
 Macro start without the thermal nodes
   Cause: each steering run of the macro bench starts its four channels from .nodeset lines
@@ -471,3 +473,47 @@ Makefile targets on two .PHONY lines
   line, and the Makefile test, which reads the first .PHONY line as the list of targets, failed
   because plain `make` listed three targets that the line did not hold.
   Fix: every target stands on the one .PHONY line.
+
+Common-mode loop through the ground bump
+  Cause, shown by runs at ff_cold behind the supply network (200 pH and 0.5 ohm in vdd and in
+  vdd_drv, 20 pH and 0.1 ohm in vss, the rf ports on bench ground) without common-mode tails:
+  the stability bench read a common-mode mu of -1.47 at 61 GHz, and a kick into both inputs
+  grew instead of decaying, to a ring ratio of 2.98 at code 0 and 2.28 at code 63 (that kick
+  run came before the lna and buffer had their local bypass). With ideal supplies the same
+  channel gave mu of 1.08 to 1.11 above 20 GHz. The output's common-mode current returns
+  through the ground bump, and the bump's voltage drives the lna in the common mode, so the
+  loop closes outside the ports that the S-parameters of an ideally fed channel can show.
+  Fix: the common-mode tails below. Behind the network the lowest mu above 20 GHz is then
+  1.08 to 1.11, at 21 GHz, and the common-mode kick's ring ratio 1.05e-3 to 1.24e-3.
+
+Common-mode tails and their DC drop
+  Cause, shown by runs: the lumped inductor carries its Q resistance at DC (about 2.5 ohm for
+  100 pH), and a tail carries the whole current of its stage, so every tail lowers its stage's
+  current. In a what-if with a tenth of that resistance at DC and a parallel element holding
+  Q at 15 at 60 GHz, the tails of 150, 40 and 120 pH gave 16.8, 12.9 and 20.2 dB of
+  common-mode rejection at tt, ss_hot and ff_cold and cost only 0.17 to 0.33 dB of S21, so
+  nearly all the loss of differential gain below is the tails' DC drop.
+  Attempts, as lna, sign and buffer tails, with the lowest Sdd21 over Scc21 of the table states
+  at 60 GHz (tt, ss_hot, ss_cold, ff_cold):
+
+  - 50, 50 and 50 pH, block runs only: the chain's common-mode gain at code 16 fell by 11 dB
+    at tt, short of the 13 dB that the worst corner needs, for 1.2 dB of differential gain.
+  - 100, 40 and 80 pH: 12.9, 9.97, 12.5 and 15.6 dB, short at ss_hot.
+  - 150, 40 and 120 pH: 15.4, 12.0, 14.7 and 18.3 dB, but behind the supply network the
+    common-mode mu fell to 0.705 at 93 GHz at ff_cold. A buffer tail of 200 pH made it 0.637,
+    a sign tail of 70 pH 1.066, and one of 100 pH moved the lowest mu back to 21 GHz.
+  - 150, 100 and 120 pH, kept: 17.3, 13.8, 16.7 and 20.4 dB.
+
+  With the kept tails the stage currents at tt fall from 3.0, SIGNBASE and 5.1 mA a side to
+  2.25, 3.11 and 3.55 mA, and at ff_cold to 2.00, 2.77 and 3.08 mA. The lowest S21 falls from
+  15.6, 9.93, 14.9 and 20.1 dB to 12.8, 7.97, 12.6 and 16.7 dB, and the worst noise figure
+  rises by 0.34 to 0.56 dB. Every binding row still holds at every corner.
+  Fix: none in the stages. The drop goes when the inductor model carries a drawn line's DC
+  resistance, and the stage currents are set again on that model.
+
+Kick ratio divided by a zero peak
+  Cause: the shared ring lines first computed the ratio of both kick modes in every run. A
+  common-mode kick of the symmetric test resonator has no differential output, so ngspice
+  stopped on a division by zero.
+  Fix: the kick deck divides by its own mode's early peak, and the common-mode kick replaces
+  that one line.
