@@ -87,16 +87,16 @@ def main():
         networks = {block: read_wrdata(folder / f"{block}.txt") for block in BLOCKS if block != "rtps"}
         for code in RTPS_CODES:
             networks[f"rtps_{code}"] = read_wrdata(folder / f"rtps_{code}.txt")
+        lines = [f"{name}_{figure} = {value:.6g}"
+                 for name, network in networks.items() for figure, value in block_modes(network).items()]
+        for code in RTPS_CODES:
+            chain = [networks["lna"], networks["sign"], networks[f"rtps_{code}"], networks["buffer"]]
+            lines += [f"chain_{code}_{figure} = {value:.6g}"
+                      for figure, value in block_modes(cascade_modes(chain)).items()]
     except (MeasurementError, subprocess.TimeoutExpired, KeyError) as error:
         print(f"modes: {error}", file=sys.stderr)
         return 1
-    for name, network in networks.items():
-        for figure, value in block_modes(network).items():
-            print(f"{name}_{figure} = {value:.6g}")
-    for code in RTPS_CODES:
-        chain = [networks["lna"], networks["sign"], networks[f"rtps_{code}"], networks["buffer"]]
-        for figure, value in block_modes(cascade_modes(chain)).items():
-            print(f"chain_{code}_{figure} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

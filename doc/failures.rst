@@ -504,8 +504,10 @@ Common-mode tails and their DC drop
     a sign tail of 70 pH 1.066, and one of 100 pH moved the lowest mu back to 21 GHz.
   - 150, 100 and 120 pH, kept: 17.3, 13.8, 16.7 and 20.4 dB.
 
-  With the kept tails the stage currents at tt fall from 3.0, SIGNBASE and 5.1 mA a side to
-  2.25, 3.11 and 3.55 mA, and at ff_cold to 2.00, 2.77 and 3.08 mA. The lowest S21 falls from
+  With the kept tails the stage currents at tt fall from 3.01, 4.13 and 5.07 mA a side to
+  2.25, 3.11 and 3.55 mA, and at ff_cold from 2.96, 4.01 and 4.92 mA to 2.00, 2.77 and
+  3.08 mA. Alone, the stages then pass the common mode 8.4, 2.4 and 6.7 dB below their
+  differential gain at tt (lna, sign stage, buffer). The lowest S21 falls from
   15.6, 9.93, 14.9 and 20.1 dB to 12.8, 7.97, 12.6 and 16.7 dB, and the worst noise figure
   rises by 0.34 to 0.56 dB. Every binding row still holds at every corner.
   Fix: none in the stages. The drop goes when the inductor model carries a drawn line's DC
