@@ -1,4 +1,4 @@
-gadwall-phaser kick at the input, real terminations
+gadwall-phaser kick at the input, real terminations, behind the supply network
 .include benches/supply.spice
 .include benches/kick_source.spice
 

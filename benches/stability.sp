@@ -1,4 +1,4 @@
-gadwall-phaser stability, all 64 codes from 1 to 453 ghz in 4 ghz steps
+gadwall-phaser stability behind the supply network, all 64 codes from 1 to 453 ghz in 4 ghz steps
 .include benches/supply.spice
 .include benches/ports.spice
 .control
