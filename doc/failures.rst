@@ -480,7 +480,7 @@ Common-mode loop through the ground bump
   the stability bench read a common-mode mu of -1.47 at 61 GHz, and a kick into both inputs
   grew instead of decaying, to a ring ratio of 2.98 at code 0 and 2.28 at code 63 (that kick
   run came before the lna and buffer had their local bypass). With ideal supplies the same
-  channel gave mu of 1.08 to 1.11 above 20 GHz. The output's common-mode current returns
+  channel gave mu of 1.08 to 1.11 above 20 GHz in the sign-off run that the README gives. The output's common-mode current returns
   through the ground bump, and the bump's voltage drives the lna in the common mode, so the
   loop closes outside the ports that the S-parameters of an ideally fed channel can show.
   Fix: the common-mode tails below. Behind the network the lowest mu above 20 GHz is then
@@ -503,6 +503,9 @@ Common-mode tails and their DC drop
     common-mode mu fell to 0.705 at 93 GHz at ff_cold. A buffer tail of 200 pH made it 0.637,
     a sign tail of 70 pH 1.066, and one of 100 pH moved the lowest mu back to 21 GHz.
   - 150, 100 and 120 pH, kept: 17.3, 13.8, 16.7 and 20.4 dB.
+  - 120, 100 and 100 pH: 12.8 dB at ss_hot for 0.24 dB more S21 there. 220, 40 and 120 pH
+    and 150, 60 and 100 pH left the common-mode mu at ff_cold near 93 GHz at 0.98 and 0.95,
+    so the sign stage's tail, not the lna's, holds that loop.
 
   With the kept tails the stage currents at tt fall from 3.01, 4.13 and 5.07 mA a side to
   2.25, 3.11 and 3.55 mA, and at ff_cold from 2.96, 4.01 and 4.92 mA to 2.00, 2.77 and
