@@ -504,7 +504,7 @@ Common-mode tails and their DC drop
     a sign tail of 70 pH 1.066, and one of 100 pH moved the lowest mu back to 21 GHz.
   - 150, 100 and 120 pH, kept: 17.3, 13.8, 16.7 and 20.4 dB.
   - 120, 100 and 100 pH: 12.8 dB at ss_hot for 0.24 dB more S21 there. 220, 40 and 120 pH
-    and 150, 60 and 100 pH left the common-mode mu at ff_cold near 93 GHz at 0.98 and 0.95,
+    and 150, 60 and 100 pH left the common-mode mu at ff_cold near 93 GHz at 0.95 and 0.98,
     so the sign stage's tail, not the lna's, holds that loop.
 
   With the kept tails the stage currents at tt fall from 3.01, 4.13 and 5.07 mA a side to
