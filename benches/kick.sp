@@ -1,5 +1,5 @@
-gadwall-phaser kick at the input, real terminations
-.include benches/fixture.spice
+gadwall-phaser kick at the input, real terminations, behind the supply network
+.include benches/supply.spice
 .include benches/kick_source.spice
 
 .control
@@ -24,6 +24,7 @@ echo "port_dc_ua = $&port_dc"
 
 * kick
 .include benches/kick_ring.spice
+let ring = max(late, late_common) / early
 echo "ring_ratio = $&ring"
 let peak = 1e3 * early
 echo "kick_peak_mv = $&peak"

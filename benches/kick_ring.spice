@@ -8,4 +8,4 @@ let common = abs(v(rfout_p) + v(rfout_n)) / 2
 let early = vecmax(out * (time le early_end))
 let late = vecmax(out * (time ge late_start))
 let late_common = vecmax(common * (time ge late_start))
-let ring = max(late, late_common) / early
+let early_common = vecmax(common * (time le early_end))

@@ -16,12 +16,13 @@ def bench(name):
 
 
 # each command bench and the arguments signoff gives it
-BENCHES = {"warm": ["states"], "model": None, "kick": None, "p1db": None, "switching": ["settling"]}
+BENCHES = {"warm": ["states"], "model": None, "kick": [], "kick_common": ["common"], "p1db": None,
+           "switching": ["settling"]}
 
 
 def run_main(name):
     arguments = BENCHES[name]
-    module = bench(name)
+    module = bench(name.removesuffix("_common"))
     return module.main(arguments) if arguments is not None else module.main()
 
 
@@ -78,7 +79,7 @@ def test_the_kick_row_names_the_width_of_the_kick_that_the_bench_gives():
 
     rows = tomllib.loads((ROOT / "signoff" / "channel.toml").read_text())["spec"]
     (about,) = [row["about"] for row in rows if row["name"] == "kick"]
-    stated = float(re.search(r"after a (\S+) ps input kick", about).group(1))
+    stated = float(re.search(r"after a (\S+) ps (?:input )?kick", about).group(1))
     (line,) = [line for line in (ROOT / "benches" / "kick_source.spice").read_text().splitlines()
                if line.startswith("vkick ")]
     _, rise, fall, width = (float(value.rstrip("p")) for value in
