@@ -30,9 +30,9 @@ echo "bias_vce_ref = $&bias_vce_ref"
 
 * mirror currents, each summed over its units
 let bias_i_ref = @q.xbias.xqm_1.qnpn13g2[ic] + @q.xbias.xqm_2.qnpn13g2[ic] + @q.xbias.xqm_3.qnpn13g2[ic] + @q.xbias.xqm_4.qnpn13g2[ic] + @q.xbias.xqm_5.qnpn13g2[ic] + @q.xbias.xqm_6.qnpn13g2[ic] + @q.xbias.xqm_7.qnpn13g2[ic] + @q.xbias.xqm_8.qnpn13g2[ic]
-let bias_i_lna = @q.xbias.xqlna_1.qnpn13g2[ic] + @q.xbias.xqlna_2.qnpn13g2[ic] + @q.xbias.xqlna_3.qnpn13g2[ic] + @q.xbias.xqlna_4.qnpn13g2[ic] + @q.xbias.xqlna_5.qnpn13g2[ic] + @q.xbias.xqlna_6.qnpn13g2[ic]
-let bias_i_sign = @q.xbias.xqsig_1.qnpn13g2[ic] + @q.xbias.xqsig_2.qnpn13g2[ic] + @q.xbias.xqsig_3.qnpn13g2[ic] + @q.xbias.xqsig_4.qnpn13g2[ic] + @q.xbias.xqsig_5.qnpn13g2[ic] + @q.xbias.xqsig_6.qnpn13g2[ic]
-let bias_i_buf = @q.xbias.xqbuf_1.qnpn13g2[ic] + @q.xbias.xqbuf_2.qnpn13g2[ic] + @q.xbias.xqbuf_3.qnpn13g2[ic] + @q.xbias.xqbuf_4.qnpn13g2[ic] + @q.xbias.xqbuf_5.qnpn13g2[ic] + @q.xbias.xqbuf_6.qnpn13g2[ic]
+let bias_i_lna = @q.xbias.xqlna_1.qnpn13g2[ic] + @q.xbias.xqlna_2.qnpn13g2[ic] + @q.xbias.xqlna_3.qnpn13g2[ic]
+let bias_i_sign = @q.xbias.xqsig_1.qnpn13g2[ic] + @q.xbias.xqsig_2.qnpn13g2[ic] + @q.xbias.xqsig_3.qnpn13g2[ic]
+let bias_i_buf = @q.xbias.xqbuf_1.qnpn13g2[ic] + @q.xbias.xqbuf_2.qnpn13g2[ic] + @q.xbias.xqbuf_3.qnpn13g2[ic]
 let bias_i_tail = i(vtail)
 let bias_i_supply = -i(vsup)
 echo "bias_i_ref = $&bias_i_ref"

@@ -42,40 +42,33 @@ xrm_8 em_8 vss vss rppd w=0.5u l=18.4u
 xpref pref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.56p ps=52.08u pd=52.56u
 
 * pmos copies
-* 5.33x per replica unit puts the lna at 3 ma
-xplna1 vb_lna pref vdd vdd sg13_lv_pmos w=768u l=1u ng=256 as=130.6p ad=145.9p ps=1666.6u pd=1681.9u
-* 4.62x per unit for the sign replica
-xpsig1 vb_sign pref vdd vdd sg13_lv_pmos w=666u l=1u ng=222 as=113.2p ad=126.5p ps=1445.2u pd=1458.5u
-* 5.62x per unit puts the buffer at 5 ma
-xpbuf1 vb_buf pref vdd vdd sg13_lv_pmos w=810u l=1u ng=270 as=137.7p ad=153.9p ps=1757.7u pd=1773.9u
+* each replica runs at its stage's current per unit, so the copy ratio is the replica's current over 100 ua
+* 15x into three lna units at 0.5 ma, a quarter of the lna's 6 ma
+xplna1 vb_lna pref vdd vdd sg13_lv_pmos w=375u l=1u ng=125 as=63.75p ad=71.25p ps=813.75u pd=821.25u
+* 12x into three sign units at 0.4 ma, about a seventh of the sign stage's 8 ma
+xpsig1 vb_sign pref vdd vdd sg13_lv_pmos w=300u l=1u ng=100 as=51.00p ad=57.00p ps=651.00u pd=657.00u
+* 15x into three buffer units at 0.5 ma, about a fifth of the buffer's 8 ma
+xpbuf1 vb_buf pref vdd vdd sg13_lv_pmos w=375u l=1u ng=125 as=63.75p ad=71.25p ps=813.75u pd=821.25u
 * 2x into the sign steering tail
 xptail itail_sign pref vdd vdd sg13_lv_pmos w=48u l=1u ng=16 as=8.16p ad=9.12p ps=104.16u pd=105.12u
 
 * replicas
-* 6 nx=1 units share a 24k/6 base feed, as the lna devices share 24k over their unit count
+* full density, so each tracks its stage over temperature. three units spread the copy about 6 %
+* 3 nx=1 units share a 24k/3 base feed, as the lna units share 24k over their count
 xqlna_1 vb_lna blna vss vss npn13G2 Nx=1
 xqlna_2 vb_lna blna vss vss npn13G2 Nx=1
 xqlna_3 vb_lna blna vss vss npn13G2 Nx=1
-xqlna_4 vb_lna blna vss vss npn13G2 Nx=1
-xqlna_5 vb_lna blna vss vss npn13G2 Nx=1
-xqlna_6 vb_lna blna vss vss npn13G2 Nx=1
-xrlna vb_lna blna vss rppd w=0.5u l=7.67u
-* 6 nx=1 units share a 24k/6 base feed, as the sign devices share 24k over their unit count
+xrlna vb_lna blna vss rppd w=0.5u l=15.35u
+* 3 nx=1 units share a 24k/3 base feed, as the sign units share 24k over their count
 xqsig_1 vb_sign bsig vss vss npn13G2 Nx=1
 xqsig_2 vb_sign bsig vss vss npn13G2 Nx=1
 xqsig_3 vb_sign bsig vss vss npn13G2 Nx=1
-xqsig_4 vb_sign bsig vss vss npn13G2 Nx=1
-xqsig_5 vb_sign bsig vss vss npn13G2 Nx=1
-xqsig_6 vb_sign bsig vss vss npn13G2 Nx=1
-xrsig vb_sign bsig vss rppd w=0.5u l=7.67u
-* 6 nx=1 units share a 24k/6 base feed, as the buffer devices share 24k over their unit count
+xrsig vb_sign bsig vss rppd w=0.5u l=15.35u
+* 3 nx=1 units share a 24k/3 base feed, as the buffer units share 24k over their count
 xqbuf_1 vb_buf bbuf vss vss npn13G2 Nx=1
 xqbuf_2 vb_buf bbuf vss vss npn13G2 Nx=1
 xqbuf_3 vb_buf bbuf vss vss npn13G2 Nx=1
-xqbuf_4 vb_buf bbuf vss vss npn13G2 Nx=1
-xqbuf_5 vb_buf bbuf vss vss npn13G2 Nx=1
-xqbuf_6 vb_buf bbuf vss vss npn13G2 Nx=1
-xrbuf vb_buf bbuf vss rppd w=0.5u l=7.67u
+xrbuf vb_buf bbuf vss rppd w=0.5u l=15.35u
 
 * cascode bases
 * vcas follows vdd, 165 ohm keeps the cascode base current drop below 10 mv

@@ -11,15 +11,15 @@ xcinn in_n nin cap_cmim w=12u l=12u
 * rtps output cap has no other dc path and leaves the operating point singular
 xrdcp in_p vss vss rppd w=0.5u l=38u
 xrdcn in_n vss vss rppd w=0.5u l=38u
-* 2.4k is the 24k unit feed over ten units, as in the replica, so base current errors cancel
-xrbp vb nip vss rppd w=0.5u l=4.6u
-xrbn vb nin vss rppd w=0.5u l=4.6u
+* 3k is the 24k unit feed over eight units, as in the replica, so base current errors cancel
+xrbp vb nip vss rppd w=0.5u l=5.75u
+xrbn vb nin vss rppd w=0.5u l=5.75u
 * resonates c_pi with the emitter inductor above the band centre
-xlbp nip bp ind l=119p
-xlbn nin bn ind l=119p
+xlbp nip bp ind l=158p
+xlbn nin bn ind l=158p
 
 * input pair
-* ten nx=1 units a side carry 5 ma at the replica density, and spread their area one by one
+* eight nx=1 units a side carry 4 ma at the replica's 0.5 ma per unit, and spread their area one by one
 xq1p c1p bp e1p vss npn13G2 Nx=1
 xq1p_2 c1p bp e1p vss npn13G2 Nx=1
 xq1p_3 c1p bp e1p vss npn13G2 Nx=1
@@ -28,8 +28,6 @@ xq1p_5 c1p bp e1p vss npn13G2 Nx=1
 xq1p_6 c1p bp e1p vss npn13G2 Nx=1
 xq1p_7 c1p bp e1p vss npn13G2 Nx=1
 xq1p_8 c1p bp e1p vss npn13G2 Nx=1
-xq1p_9 c1p bp e1p vss npn13G2 Nx=1
-xq1p_10 c1p bp e1p vss npn13G2 Nx=1
 xq1n c1n bn e1n vss npn13G2 Nx=1
 xq1n_2 c1n bn e1n vss npn13G2 Nx=1
 xq1n_3 c1n bn e1n vss npn13G2 Nx=1
@@ -38,8 +36,6 @@ xq1n_5 c1n bn e1n vss npn13G2 Nx=1
 xq1n_6 c1n bn e1n vss npn13G2 Nx=1
 xq1n_7 c1n bn e1n vss npn13G2 Nx=1
 xq1n_8 c1n bn e1n vss npn13G2 Nx=1
-xq1n_9 c1n bn e1n vss npn13G2 Nx=1
-xq1n_10 c1n bn e1n vss npn13G2 Nx=1
 * omega_t times le gives the 50 ohm input resistance
 xlep e1p vss ind l=36p
 xlen e1n vss ind l=36p

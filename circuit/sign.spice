@@ -16,7 +16,7 @@ xlb_p feed_p base_p ind l=290p
 xlb_n feed_n base_n ind l=290p
 
 * transconductor
-* ten nx=1 units a side at the replica density give 5 ma, and the emitter inductor's series resistance trims it to about 4 ma
+* ten nx=1 units a side at the replica's 0.4 ma per unit give 4 ma
 * the units draw their area spread one by one, so the side current spreads about 3 % instead of 10 %
 xqg_p tail_p base_p emitter_p vss npn13G2 Nx=1
 xqg_p_2 tail_p base_p emitter_p vss npn13G2 Nx=1
@@ -54,8 +54,8 @@ xcqb_n qb_n vss cap_cmim w=20u l=20u
 
 * collector load and output match
 * tunes the collector above the band and sets the chain's mean tilt
-xlc_p load_p vdd ind l=103p
-xlc_n load_n vdd ind l=103p
+xlc_p load_p vdd ind l=86p
+xlc_n load_n vdd ind l=86p
 * 260 ohm shunt sets the output resistance for the match and a loaded q near 2
 xrl_p load_p vdd vss rppd w=2u l=1.75u
 xrl_n load_n vdd vss rppd w=2u l=1.75u
