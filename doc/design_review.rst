@@ -449,3 +449,26 @@ bench).
      - None. The mode conversion stays about 50 dB below the differential gain, and the
        datasheet states the common-mode gain.
      - The band bench's common-mode figures at every corner.
+   * - DR41
+     - serious
+     - The lumped inductor's Q resistance was also its DC resistance (12 ohm for each 480 pH
+       half of the lna's collector inductor), and the sign stage's current was sized on its
+       emitter inductor's resistance. With a tenth of that resistance the stage currents at tt
+       rose 3.6, 7.7 and 6.8 % (lna, sign, buffer), and the replicas drew 9.35 mA of 34.8 mA.
+     - Each inductor carries the DC resistance of a 5 um TopMetal2 line of its length at
+       1 pH/um (the kit's 11 mohm/sq with its temperature coefficient) and a resistor across
+       it that keeps Q at 15 at 60 GHz. Each stage's current is set by its replica alone, and
+       the sign stage's collector inductor is retuned for the chain's tilt.
+     - tests/test_inductor.py, and the stage_currents row at every corner from the power
+       bench's settled windows.
+   * - DR46
+     - moderate
+     - Replicas at a quarter of the stage current save only 3.3 mA (47.5 mW), and the modes
+       will add loads. A replica at reduced density drifts about 18 % against its stage over
+       temperature, because of emitter resistance.
+     - Full-density replicas of three Nx=1 units with 24k/3 base feeds (a quarter of the lna,
+       about a seventh of the sign stage and a fifth of the buffer), and the buffer cut to
+       eight units a side at 4 mA with its base inductor scaled to 158 pH. The channel takes
+       40.7 mW at tt from settled windows.
+     - The power_target row at tt, the stage_currents row at every corner, and s21_mismatch
+       and rms_phase with their mismatch samples.

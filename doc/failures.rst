@@ -462,3 +462,31 @@ Makefile targets on two .PHONY lines
   line, and the Makefile test, which reads the first .PHONY line as the list of targets, failed
   because plain `make` listed three targets that the line did not hold.
   Fix: every target stands on the one .PHONY line.
+
+Chain tilt with the inductor's line resistance
+  Cause: each lumped inductor now carries the DC resistance of its TopMetal2 line and a
+  resistor across it for the rest of its loss, so the loss of a tuned node grows with
+  frequency (Q falls about as 1/f near 60 GHz, where a series resistor let it rise as f).
+  With the model alone changed, the band bench's chain fell by 2.88 dB from 57 to 64 GHz at
+  ss_hot and 1.18 dB at ff_cold, against 2.31 and 0.62 dB before, and the flatness row read
+  3.03 and 2.64 dB (limit 3 dB).
+  Attempts, all with the new bias: the buffer's collector inductor at 120, 113 and 106 pH in
+  place of 127 pH brought the flatness at ss_hot only to 3.03, 2.97 and 2.89 dB and took the
+  chain's output return loss at ss_hot from 13.4 to 10.5 dB. The sign stage's collector
+  inductor at 110 and 118 pH in place of 103 pH gave 3.31 and 3.52 dB, and at 96, 89 and
+  82 pH 2.83, 2.56 and 2.29 dB at ss_hot with 2.32, 2.02 and 1.75 dB at ff_cold.
+  Fix: the sign stage's collector inductor is 86 pH. The chain falls by 1.59, 2.45, 2.11 and
+  0.52 dB at tt, ss_hot, ss_cold and ff_cold, and the flatness row reads 2.15, 2.44, 2.16 and
+  1.90 dB. S21 at ss_hot drops from 9.93 to 8.14 dB, with the buffer's cut included.
+
+Stage currents low against full-density replicas
+  Cause, a guess that no run isolated: the replicas run at about 0.85 V of V_CE and the stage
+  devices at 0.5 to 0.7 V, so the Early effect and the replica's warmer junction put the
+  stages below the replica's current per unit, as in "LNA and buffer current low against the
+  replica" above. With copy ratios equal to the unit ratios (15x, 12x and 15x into three
+  units), the stages ran 3.1, 4.3 and 3.7 % below their design values at tt (lna, sign,
+  buffer) and up to 6.4 % below at ss_cold.
+  Fix: each pMOS copy is 4.2 % wider (125, 100 and 125 fingers), so the replicas run within
+  5 % of their stages' current per unit. The stage currents then lie within 2.6 % of their
+  design values at every corner, and ss_hot and ss_cold sit within 0.2 % of each other, so
+  the replicas track their stages over temperature.
