@@ -42,18 +42,19 @@ xrm_8 em_8 vss vss rppd w=0.5u l=18.4u
 xpref pref pref vdd vdd sg13_lv_pmos w=24u l=1u ng=8 as=4.08p ad=4.56p ps=52.08u pd=52.56u
 
 * pmos copies
-* each replica runs at its stage's current per unit, so the copy ratio is the replica's current over 100 ua
-* 15x into three lna units at 0.5 ma, a quarter of the lna's 6 ma
+* each replica runs at its stage's current per unit. the copies are 4 % above the unit ratio
+* because the stage devices sit at a lower v_ce than their replicas and run about that much lower
+* 15.6x into three lna units, a quarter of the lna's 6 ma
 xplna1 vb_lna pref vdd vdd sg13_lv_pmos w=375u l=1u ng=125 as=63.75p ad=71.25p ps=813.75u pd=821.25u
-* 12x into three sign units at 0.4 ma, about a seventh of the sign stage's 8 ma
+* 12.5x into three sign units, about a seventh of the sign stage's 8 ma
 xpsig1 vb_sign pref vdd vdd sg13_lv_pmos w=300u l=1u ng=100 as=51.00p ad=57.00p ps=651.00u pd=657.00u
-* 15x into three buffer units at 0.5 ma, about a fifth of the buffer's 8 ma
+* 15.6x into three buffer units, about a fifth of the buffer's 8 ma
 xpbuf1 vb_buf pref vdd vdd sg13_lv_pmos w=375u l=1u ng=125 as=63.75p ad=71.25p ps=813.75u pd=821.25u
 * 2x into the sign steering tail
 xptail itail_sign pref vdd vdd sg13_lv_pmos w=48u l=1u ng=16 as=8.16p ad=9.12p ps=104.16u pd=105.12u
 
 * replicas
-* full density, so each tracks its stage over temperature. three units spread the copy about 6 %
+* full density, so each tracks its stage over temperature. three units spread a stage by 3 to 6 %
 * 3 nx=1 units share a 24k/3 base feed, as the lna units share 24k over their count
 xqlna_1 vb_lna blna vss vss npn13G2 Nx=1
 xqlna_2 vb_lna blna vss vss npn13G2 Nx=1

@@ -14,7 +14,7 @@ xrdcn in_n vss vss rppd w=0.5u l=38u
 * 3k is the 24k unit feed over eight units, as in the replica, so base current errors cancel
 xrbp vb nip vss rppd w=0.5u l=5.75u
 xrbn vb nin vss rppd w=0.5u l=5.75u
-* resonates c_pi with the emitter inductor above the band centre
+* resonates c_pi of the eight units with the emitter inductor above the band centre
 xlbp nip bp ind l=158p
 xlbn nin bn ind l=158p
 

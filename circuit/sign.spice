@@ -43,19 +43,19 @@ xle_p emitter_p vss ind l=44p
 xle_n emitter_n vss ind l=44p
 
 * commutating quad
-* nx=5 keeps the current density low, so the transconductor keeps 0.45 v of v_ce at ss_cold
-xqa_p load_p qb_p tail_p vss npn13G2 Nx=5
-xqa_n load_n qb_p tail_n vss npn13G2 Nx=5
-xqb_p load_n qb_n tail_p vss npn13G2 Nx=5
-xqb_n load_p qb_n tail_n vss npn13G2 Nx=5
+* nx=6 keeps the quad's v_be low, so the transconductor keeps about 0.5 v of v_ce at ss_cold
+xqa_p load_p qb_p tail_p vss npn13G2 Nx=6
+xqa_n load_n qb_p tail_n vss npn13G2 Nx=6
+xqb_p load_n qb_n tail_p vss npn13G2 Nx=6
+xqb_n load_p qb_n tail_n vss npn13G2 Nx=6
 * 600 ff holds the quad bases at rf ground
 xcqb_p qb_p vss cap_cmim w=20u l=20u
 xcqb_n qb_n vss cap_cmim w=20u l=20u
 
 * collector load and output match
-* tunes the collector above the band and sets the chain's mean tilt
-xlc_p load_p vdd ind l=86p
-xlc_n load_n vdd ind l=86p
+* tunes the collector above the band and sets the chain's mean tilt, which the inductors' loss steepens
+xlc_p load_p vdd ind l=82p
+xlc_n load_n vdd ind l=82p
 * 260 ohm shunt sets the output resistance for the match and a loaded q near 2
 xrl_p load_p vdd vss rppd w=2u l=1.75u
 xrl_n load_n vdd vss rppd w=2u l=1.75u
