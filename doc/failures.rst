@@ -475,9 +475,11 @@ Chain tilt with the inductor's line resistance
   chain's output return loss at ss_hot from 13.4 to 10.5 dB. The sign stage's collector
   inductor at 110 and 118 pH in place of 103 pH gave 3.31 and 3.52 dB, and at 96, 89 and
   82 pH 2.83, 2.56 and 2.29 dB at ss_hot with 2.32, 2.02 and 1.75 dB at ff_cold.
-  Fix: the sign stage's collector inductor is 86 pH. The chain falls by 1.59, 2.45, 2.11 and
-  0.52 dB at tt, ss_hot, ss_cold and ff_cold, and the flatness row reads 2.15, 2.44, 2.16 and
-  1.90 dB. S21 at ss_hot drops from 9.93 to 8.14 dB, with the buffer's cut included.
+  Fix: the sign stage's collector inductor is 82 pH, with its quad widened from Nx=5 to Nx=6
+  for the transconductor's headroom (0.497 V in place of 0.488 V at ss_cold), which alone
+  steepened the fall by about 0.1 dB. The chain falls by 1.56, 2.44, 2.09 and 0.46 dB at tt,
+  ss_hot, ss_cold and ff_cold, and the flatness row reads 2.12, 2.44, 2.15 and 1.84 dB. S21
+  at ss_hot drops from 9.93 to 8.25 dB, with the buffer's cut included.
 
 Stage currents low against full-density replicas
   Cause, a guess that no run isolated: the replicas run at about 0.85 V of V_CE and the stage
