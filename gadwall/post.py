@@ -4,7 +4,9 @@ Run as `python3 -m gadwall.post BENCH [RUN_FOLDER]`, after the deck, from the pr
 The run folder defaults to $SIGNOFF_DIR.
 """
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +28,10 @@ ABOVE_DC_BLOCKS = (20e9, 450e9)
 GRID = np.linspace(55e9, 66e9, 45)
 # the noise_band bench, 0.5 GHz steps
 NOISE_GRID = np.linspace(55e9, 66e9, 23)
+# the power bench holds these codes in turn and reads each from its last 2 ns
+POWER_CODES = (0, 31, 63, 32)
+SETTLED_MW = 0.1
+POWER_WINDOW = re.compile(r"^# code (\S+) power (\S+) mW, drift over its last 2 ns (\S+) mW$", re.M)
 
 
 def sdd21(network):
@@ -244,6 +250,34 @@ def touchstone(folder):
     return {"s21_min_db": float(gains.min()), "s21_max_db": float(gains.max())}
 
 
+def power_windows(text):
+    """{code: (power_mw, drift_mw)} of the power bench's settled windows, each code once."""
+    windows = {}
+    for code, power, drift in POWER_WINDOW.findall(text):
+        try:
+            code, power, drift = int(code), float(power), float(drift)
+        except ValueError:
+            raise MeasurementError(f"power window of code {code} is not a number") from None
+        if code in windows:
+            raise MeasurementError(f"power window of code {code} printed twice")
+        windows[code] = (power, drift)
+    return windows
+
+
+def power(folder):
+    """Checks that each code's window was printed and had settled, and adds no figure."""
+    windows = power_windows(check_log(folder / "run.log"))
+    missing = [code for code in POWER_CODES if code not in windows]
+    if missing or len(windows) != len(POWER_CODES):
+        raise MeasurementError(f"power windows of codes {sorted(windows)}, expected {sorted(POWER_CODES)}")
+    for code, (power_mw, drift_mw) in windows.items():
+        if not (math.isfinite(power_mw) and power_mw > 0):
+            raise MeasurementError(f"code {code}: power {power_mw} mW")
+        if not (math.isfinite(drift_mw) and abs(drift_mw) <= SETTLED_MW):
+            raise MeasurementError(f"code {code}: power moved {drift_mw} mW over its last 2 ns")
+    return {}
+
+
 def run_logs(folder):
     """The deck's run.log, or the log of each sign where benches/warm.py swept the codes."""
     signs = [folder / f"run_{sign}.log" for sign in (0, 1)]
@@ -253,7 +287,7 @@ def run_logs(folder):
 
 
 BENCHES = {"states": states, "band": band, "codes": codes, "noise": noise, "noise_band": noise_band,
-           "rload": rload, "rtps": rtps, "stability": stability, "touchstone": touchstone,
+           "rload": rload, "rtps": rtps, "stability": stability, "touchstone": touchstone, "power": power,
            "check": lambda folder: {}}
 
 
