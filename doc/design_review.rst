@@ -471,6 +471,6 @@ bench).
        eight units a side at 4 mA with its base inductor scaled to 158 pH. The channel takes
        40.7 mW at tt from settled windows. Over 20 mismatch samples at tt and at ss_hot each
        stage current spreads by 3.2 to 6.0 % (one standard deviation), and the largest
-       deviation of a sample from the design values reaches 15.9 %.
+       deviation of a sample from the design values reaches 15.8 %.
      - The power_target row at tt, the stage_currents row at every corner, and s21_mismatch
        and rms_phase with their mismatch samples.
