@@ -453,13 +453,19 @@ bench).
      - cmrr at every corner, the band bench's common-mode figures, and the block runs of
        sweeps/modes.toml.
 
-Cases from the supply network and the common mode
--------------------------------------------------
+Cases from the bias, supplies and switching
+-------------------------------------------
 
-The stability, kick and headroom figures are taken behind a package and bump model
-(benches/supply.spice): vdd and vdd_drv each through 200 pH and 0.5 ohm, vss through 20 pH
-and 0.1 ohm to bench ground, the rf ports and the code drivers on bench ground. The cases
-below were run on the schematic channel with the extracted rload.
+The landed channel was reviewed by reading its netlists, benches and documents, by rerunning
+the power bench with window measurements and with a tenth of the inductors' DC resistance, and
+by trying the commands with bad inputs. The plan for the bias, the supplies and the modes was
+reviewed after it, by hand calculation from the netlists and the kit's model cards. The cases
+below belong to the bias, the supplies and the code switching. They were run on the schematic
+channel with the extracted rload. The stability, kick and headroom figures are taken behind a
+package and bump model (benches/supply.spice): vdd and vdd_drv each through 200 pH and 0.5 ohm,
+vss through 20 pH and 0.1 ohm to bench ground, the rf ports and the code drivers on bench
+ground. The cases of the modes (DR40, DR44, DR45, the turn-on of DR47 and the macro's pads of
+DR48) are not built yet and stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +506,66 @@ below were run on the schematic channel with the extracted rload.
        bench's conversion_dc_db and conversion_cd_db in the rms_phase samples (nominal 64.7
        and 56.4 dB at tt, but 26.5 to 42.3 and 19.9 to 37.7 dB over 20 samples at tt, and
        24.7 to 41.4 and 18.9 to 36.7 dB at ss_hot); the block runs of sweeps/modes.toml.
+   * - DR41
+     - serious
+     - The lumped inductor's Q resistance was also its DC resistance (12 ohm for each 480 pH
+       half of the lna's collector inductor), and the sign stage's current was sized on its
+       emitter inductor's resistance. With a tenth of that resistance the stage currents at tt
+       rose 3.6, 7.7 and 6.8 % (lna, sign, buffer), and the replicas drew 9.35 mA of 34.8 mA.
+     - Each inductor carries the DC resistance of a 5 um TopMetal2 line of its length at
+       1 pH/um (the kit's 11 mohm/sq with its temperature coefficient) and a resistor across
+       it that keeps Q at 15 at 60 GHz. Each stage's current is set by its replica alone, and
+       the sign stage's collector inductor is retuned for the chain's tilt.
+     - tests/test_inductor.py, and the stage_currents row at every corner from the power
+       bench's settled windows.
+   * - DR42
+     - minor
+     - The P1dB bench started its tone at full level and read the output 200 to 333 ps after,
+       before the base feeds (0.8 to 1.5 ns) move, at code 0 only, so -18.9 dBm was not a
+       steady-state figure.
+     - The tone rises over 500 ps and each level runs 8 ns, five of the longest base-feed time
+       constants. A run whose last two 0.5 ns windows differ by more than 0.1 dB fails. Codes 0
+       and 31 run, and the lower point is the figure.
+     - The p1db bench at tt, with unit tests of the window check, the level search and the
+       choice of the lower code in both orders.
+   * - DR43
+     - minor
+     - Bad inputs from a new user: an empty or unset SIGNOFF_DIR made the command benches write
+       into the working folder or fail with a traceback, the model example needed the
+       project's environment, took state -1 as 31 and printed before refusing 90 degrees, an
+       empty corner variable was reported as '.o', an equalizer of 0 ohm or less was accepted,
+       gadwall.table accepted a blank source, the kick row named a 2 ps kick, doc/array and
+       the plots named no commit, the macro plot's title was cut, and every target redrew rload.
+     - Each is fixed: the benches refuse the run folder and include files in one line before
+       writing, `make example` runs the example on a fresh clone and the example checks its
+       arguments first, the corner checks name an empty variable, the equalizer and table
+       writers refuse their bad inputs, the sources and title name the commit and fit, and
+       rload is redrawn only when one of its sources is newer.
+     - tests/test_benches.py, test_params.py, test_make.py, test_equalizer.py, test_table.py
+       and test_macro.py, each case failing on the earlier code.
+   * - DR46
+     - moderate
+     - Replicas at a quarter of the stage current save only 3.3 mA (47.5 mW), and the modes
+       will add loads. A replica at reduced density drifts about 18 % against its stage over
+       temperature, because of emitter resistance.
+     - Full-density replicas of three Nx=1 units with 24k/3 base feeds (a quarter of the lna,
+       about a seventh of the sign stage and a fifth of the buffer), and the buffer cut to
+       eight units a side at 4 mA with its base inductor scaled to 158 pH. The channel takes
+       40.7 mW at tt from settled windows. Over 20 mismatch samples at tt and at ss_hot each
+       stage current spreads by 3.2 to 6.0 % (one standard deviation), and the largest
+       deviation of a sample from the design values reaches 15.8 %.
+     - The power_target row at tt, the stage_currents row at every corner, and s21_mismatch
+       and rms_phase with their mismatch samples.
+   * - DR47
+     - serious
+     - Turn-on within 50 ns is out of reach: the pMOS copy gates (about 22 pF) are slewed by
+       100 uA with a time constant of 66 ns, and the dc nodes held by 20 kohm between blocks
+       recover over 12 to 24 ns, so 0.5 dB takes 70 to 150 ns.
+     - In part. The copies shrink with the three-unit replicas from 2292 um of gate width to
+       1098 um, which halves the gate capacitance on the reference node (read from the
+       netlist, not run), and the buffer inputs are held by 400 pH in place of 20 kohm. The
+       enable pin, the faster reference branch and the 100 ns turn-on row come with the modes.
+     - Not yet: the turn_on row is built with the enable pin (signoff/pending, modes).
    * - DR48
      - serious
      - The network drops about 17 mV (16.7 mV at tt, 16.6 mV at ss_cold) off the channel's
@@ -523,28 +589,3 @@ below were run on the schematic channel with the extracted rload.
        With the inductor model's Q resistance at DC the tails lower the stage currents and
        S21 by up to 3.4 dB (doc/failures.rst).
      - cmrr at every corner, and kick_common at ff_cold behind the network.
-   * - DR41
-     - serious
-     - The lumped inductor's Q resistance was also its DC resistance (12 ohm for each 480 pH
-       half of the lna's collector inductor), and the sign stage's current was sized on its
-       emitter inductor's resistance. With a tenth of that resistance the stage currents at tt
-       rose 3.6, 7.7 and 6.8 % (lna, sign, buffer), and the replicas drew 9.35 mA of 34.8 mA.
-     - Each inductor carries the DC resistance of a 5 um TopMetal2 line of its length at
-       1 pH/um (the kit's 11 mohm/sq with its temperature coefficient) and a resistor across
-       it that keeps Q at 15 at 60 GHz. Each stage's current is set by its replica alone, and
-       the sign stage's collector inductor is retuned for the chain's tilt.
-     - tests/test_inductor.py, and the stage_currents row at every corner from the power
-       bench's settled windows.
-   * - DR46
-     - moderate
-     - Replicas at a quarter of the stage current save only 3.3 mA (47.5 mW), and the modes
-       will add loads. A replica at reduced density drifts about 18 % against its stage over
-       temperature, because of emitter resistance.
-     - Full-density replicas of three Nx=1 units with 24k/3 base feeds (a quarter of the lna,
-       about a seventh of the sign stage and a fifth of the buffer), and the buffer cut to
-       eight units a side at 4 mA with its base inductor scaled to 158 pH. The channel takes
-       40.7 mW at tt from settled windows. Over 20 mismatch samples at tt and at ss_hot each
-       stage current spreads by 3.2 to 6.0 % (one standard deviation), and the largest
-       deviation of a sample from the design values reaches 15.8 %.
-     - The power_target row at tt, the stage_currents row at every corner, and s21_mismatch
-       and rms_phase with their mismatch samples.

@@ -212,8 +212,8 @@ def test_plain_make_marks_the_long_targets(project):
     result = make(project)
     long = {line.split()[1] for line in result.stdout.splitlines()
             if line.startswith("make ") and "long" in line}
-    assert {"test", "signoff", "macro", "array", "model-params", "equalizer", "crossings"} <= long
-    assert not long & {"channel", "unit", "table", "example", "cases"}
+    assert {"test", "signoff", "macro", "array", "model-params", "equalizer", "switching"} <= long
+    assert not long & {"channel", "unit", "table", "example", "cases", "touchstone", "system-plots"}
     assert any(line.startswith("(long)") for line in result.stdout.splitlines())
 
 

@@ -384,9 +384,9 @@ Python environment first, so the command works on a fresh clone; with the enviro
 angle -60 to 60 degrees.
 
     $ make example ARGS="tt 5 30"
-    tt, state 5 (target 59.20 deg) is code 27 (sign 0, rtps code 27)
-    phase 61.27 deg, gain 16.10 dB, noise figure 3.54 dB at 60 GHz
-    steered to 30 deg on states 0 24 16 8: pointing error -0.53 deg, gain loss 0.10 dB
+    tt, state 5 (target 56.90 deg) is code 31 (sign 0, rtps code 31)
+    phase 64.71 deg, gain 14.95 dB, noise figure 3.66 dB at 60 GHz
+    steered to 30 deg on states 0 24 16 8: pointing error +0.10 deg, gain loss 0.01 dB
 
 The phase printed is the absolute phase of S21, which differs from the state's target by the
 channel's common phase. The four elements of the example are alike, so the pointing error and
