@@ -15,7 +15,7 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 DECK = ROOT / "benches" / "switching.sp"
-TABLE = ROOT / "tables" / "code_table.csv"
+TABLE = ROOT / "tests" / "cases" / "code_table.csv"
 OMEGA = 2 * np.pi * switching.FREQUENCY
 MIDPOINT = 500e-12
 RAMP = 25e-12
