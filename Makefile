@@ -12,7 +12,7 @@ COMMIT = $(or $(shell git describe --always --dirty 2>/dev/null),unknown)
 # the benches' post scripts call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots switching example
+.PHONY: help test unit signoff channel table cases layout picture crossings loads array plots touchstone equalizer macro model-params system-plots switching example modes
 
 help:
 	@echo "make channel     runs the channel at tt over the 64 codes and prints its results table"
@@ -33,6 +33,7 @@ help:
 	@echo "make touchstone  writes a four-port file of each code, 55 to 66 GHz (TOUCHSTONE_CORNER=tt)"
 	@echo "make switching   times the phase and gain settling after a code step at tt and ss_cold, doc/switching.rst (long)"
 	@echo "make example     prints one state of the model and steers four channels (ARGS=\"tt 5 30\")"
+	@echo "make modes       runs the lna, sign stage, rtps and buffer alone in both modes at every corner"
 	@echo "make cases       regenerates the synthetic S-parameter cases in tests/cases"
 	@echo "(long) marks a target that takes more than a few minutes, with its times in the README"
 
@@ -186,6 +187,11 @@ switching: $(VENV)/ready layout
 	-$(SIGNOFF) sim sweeps/switching.toml switching --corner tt,ss_cold --samples 0 -j $(JOBS) --out build/switching
 	$(PYTHON) -m gadwall.switching build/switching/spec/switching tables/code_table.csv doc/switching.rst \
 	  "the switching bench at tt and ss_cold, schematic channel with the extracted rload, make switching on commit $(COMMIT)"
+
+# the lna, the sign stage, the rtps and the buffer alone in the differential and common mode,
+# and their cascade against the channel, at every corner; the figures are printed, not kept
+modes: $(VENV)/ready layout
+	$(SIGNOFF) sim sweeps/modes.toml modes --samples 0 -j $(JOBS) --out build/modes
 
 # one table state of the model at 60 GHz and four such channels steered, from models/params
 ARGS ?=

@@ -10,10 +10,10 @@ tree of Wilkinson combiners form the four-channel macro.
 
 Every figure below names the run that made it and whether it comes from the transistors or
 the model. Transistor figures are from the channel with the extracted rload (both loads of the
-RTPS) and the other blocks as schematics with estimated wire loads. The sign-off run is
-`signoff sim signoff/channel.toml` with every bench of that configuration at every corner and
-the rows' own mismatch samples, on commit ee74f21, and the whole sign-off of .ci/run on
-commit 5393ccf gave the same figures. The hybrid, the inductors and the
+RTPS) and the other blocks as schematics with estimated wire loads. The sign-off run is the
+whole sign-off that .ci/run ran on a clean clone of commit e9cf345 (`signoff run
+signoff/channel.toml`, every bench at every corner with the rows' own mismatch samples). The
+hybrid, the inductors and the
 combiner's lines are lumped models (coupled lines of 240 and 42 ohm even and odd mode, 620 um,
 a Q of 15, and 70.7 ohm lines of 620 um at 1.1 dB/mm).
 
@@ -26,12 +26,13 @@ a Q of 15, and 70.7 ohm lines of 620 um at 1.1 dB/mm).
 | code0 to code4 | input | 0 or vdd_drv | RTPS code, code4 is the MSB, a 1 sets its varactors to C_max |
 | sign | input | 0 or vdd_drv | a 1 adds 180 degrees |
 | iref | input | 100 uA into the pin | reference current, the pin sits at 0.80 to 0.92 V |
-| vdd | supply | 1.5 V +-5 % | HBT stages, bias and the varactor gate bias (0.73 vdd) |
+| vdd | supply | 1.5 V +-5 % | HBT stages, bias and the varactor gate bias (0.73 vdd), 26.0 to 26.5 mA |
 | vdd_drv | supply | 1.2 V +-10 % | varactor drivers and sign steering |
 | vss | supply | 0 V | ground and substrate |
 
-The code pins are static in every bench but the switching bench, and each was driven through
-1 kohm. The phase settles within 2 ns of a code edge (System use).
+The code pins are static in every bench but the switching and settling benches, and each was
+driven through 1 kohm. The gain settles within 0.1 dB and the phase within 1 degree 2.34 ns
+after a code edge at tt (System use).
 
 ## Operating conditions
 
@@ -50,23 +51,32 @@ trim.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 15.6 dB | 9.93 dB | 14.9 dB | 20.1 dB |
-| RMS phase error at 60 GHz | at most 7 deg | 2.46 deg | 5.38 deg | 4.30 deg | 3.33 deg |
-| the same, 20 mismatch samples | at most 7 deg | 2.38 to 2.95 deg | 5.18 to 6.05 deg | 4.11 to 4.97 deg | 2.78 to 3.54 deg |
-| RMS gain error at 60 GHz | at most 1.5 dB | 1.08 dB | 1.13 dB | 0.99 dB | 1.07 dB |
-| drop below each state's own peak, 57 to 64 GHz | at most 3 dB | 1.66 dB | 1.84 dB | 1.64 dB | 1.90 dB |
-| differential S11, 57 to 64 GHz | at most -8 dB | -13.6 dB | -15.0 dB | -14.6 dB | -11.3 dB |
-| noise figure at 60 GHz, worst state | at most 8 dB | 3.60 dB | 5.92 dB | 3.68 dB | 2.30 dB |
-| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 15.1 dB | 9.53 dB | 14.5 dB | 19.6 dB |
-| widest gap of the 64 codes at 60 GHz | at most 11.25 deg at tt | 9.17 deg | 19.8 deg | 16.6 deg | 7.52 deg |
-| lowest mu, 1 to 450 GHz, both modes | at least 1 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
-| lowest mu, 21 to 449 GHz, both modes | at least 1 | 1.097 | 1.112 | 1.109 | 1.082 |
-| RMS phase error 57 to 64 GHz, 60 GHz table (stretch) | at most 9 deg | 6.66 deg | 11.0 deg | 9.24 deg | 7.14 deg |
-| power | at most 60 mW at tt | 54.0 mW | | | |
-| input P1dB at 60 GHz (stretch, schematic) | at least -25 dBm at tt | -18.9 dBm | | | |
-| active chain, gain at 64 GHz less gain at 57 GHz | | -1.67 dB | -2.31 dB | -2.10 dB | -0.62 dB |
+| S21 at 60 GHz, lowest of 32 states | at least 6 dB | 13.8 dB | 7.71 dB | 13.4 dB | 18.7 dB |
+| RMS phase error at 60 GHz | at most 7 deg | 2.48 deg | 4.89 deg | 3.92 deg | 4.16 deg |
+| the same, 20 mismatch samples | at most 7 deg | 2.45 to 2.97 deg | 4.49 to 6.04 deg | 3.61 to 4.98 deg | 3.21 to 4.52 deg |
+| RMS gain error at 60 GHz | at most 1.5 dB | 1.03 dB | 1.10 dB | 0.94 dB | 0.98 dB |
+| drop below each state's own peak, 57 to 64 GHz | at most 3 dB | 2.33 dB | 2.63 dB | 2.33 dB | 2.01 dB |
+| differential S11, 57 to 64 GHz | at most -8 dB | -13.4 dB | -14.7 dB | -14.4 dB | -11.3 dB |
+| noise figure at 60 GHz, worst state | at most 8 dB | 3.83 dB | 6.43 dB | 3.84 dB | 2.40 dB |
+| lowest S21 of the 64 codes, 57 to 64 GHz | at least 0 dB | 13.7 dB | 7.36 dB | 13.2 dB | 18.6 dB |
+| widest gap of the 64 codes at 60 GHz | at most 11.25 deg at tt | 9.54 deg | 20.4 deg | 17.1 deg | 7.58 deg |
+| lowest mu, 1 to 450 GHz, both modes, supply network | at least 1 | 1.0000 | 1.0000 | 1.0000 | 1.0000 |
+| lowest mu, 21 to 449 GHz, both modes, supply network | at least 1 | 1.057 | 1.065 | 1.062 | 1.048 |
+| differential over common-mode S21 at 60 GHz, lowest state | at least 10 dB | 18.4 dB | 13.9 dB | 17.5 dB | 22.4 dB |
+| RMS phase error 57 to 64 GHz, 60 GHz table (stretch) | at most 9 deg | 7.16 deg | 10.6 deg | 8.83 deg | 8.88 deg |
+| power from settled windows | at most 60 mW, and 48 mW, at tt | 39.7 mW | | | |
+| largest stage-current deviation from its design value | at most 10 % | 3.46 % | 4.52 % | 4.82 % | 3.06 % |
+| gain within 0.1 dB and phase within 1 deg after a code edge | at most 5 ns at tt | 2.34 ns | | | |
+| input P1dB at 60 GHz, lower of codes 0 and 31 (stretch, schematic) | at least -25 dBm at tt | -20.7 dBm | | | |
+| active chain, gain at 64 GHz less gain at 57 GHz | | -2.10 dB | -2.90 dB | -2.55 dB | -1.06 dB |
 
-S21 also holds in each of 20 mismatch samples at ss_hot (9.66 to 10.31 dB). The widest gap of
+S21 also holds in each of 20 mismatch samples at ss_hot (7.14 to 8.03 dB). The mu rows, the
+kick rows and the headroom rows run the channel behind a supply network: vdd and vdd_drv each
+through 200 pH and 0.5 ohm, and vss through 20 pH and 0.1 ohm to the ground of the rf ports.
+The ring ratio after a 1 ps kick at ff_cold is 7.8e-4 into the p input and 2.3e-3 into both
+inputs together (limit 0.01 each), and the lowest V_CE of a lower HBT is 0.482 V at ss_cold
+(limit 0.45 V). The input P1dB is -20.7 dBm at code 0 and -19.4 dBm at code 31, each level
+held for 8 ns after a 500 ps ramp, with the last two 0.5 ns windows within 0.0002 dB. The widest gap of
 the 64 codes is held to 11.25 degrees at tt, where the table is made; at ss_hot and ss_cold it
 follows the shorter RTPS range. The lowest mu over the whole sweep is the 1 GHz point, where
 the channel is an open behind its dc blocks, and from 21 to 449 GHz the lowest lies at 21 GHz at
@@ -99,13 +109,13 @@ Model against transistors, from the model bench of the sign-off run:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| RMS phase error, model | 2.51 deg | 5.46 deg | 4.38 deg | 3.26 deg |
-| RMS phase error, transistors | 2.46 deg | 5.38 deg | 4.30 deg | 3.33 deg |
-| agreement (limit 1.5 deg) | 0.05 deg | 0.08 deg | 0.07 deg | 0.07 deg |
-| largest state phase difference | 0.20 deg | 0.20 deg | 0.20 deg | 0.22 deg |
-| RMS gain error, model and transistors | 1.09 and 1.08 dB | 1.14 and 1.13 dB | 1.01 and 0.99 dB | 1.09 and 1.07 dB |
-| lowest S21, model and transistors | 15.6 and 15.6 dB | 9.93 and 9.93 dB | 14.9 and 14.9 dB | 20.1 and 20.1 dB |
-| worst noise figure, model and transistors | 3.60 and 3.60 dB | 5.92 and 5.92 dB | 3.68 and 3.68 dB | 2.29 and 2.30 dB |
+| RMS phase error, model | 2.51 deg | 4.92 deg | 3.90 deg | 4.17 deg |
+| RMS phase error, transistors | 2.48 deg | 4.89 deg | 3.92 deg | 4.16 deg |
+| agreement (limit 1.5 deg) | 0.03 deg | 0.03 deg | 0.03 deg | 0.01 deg |
+| largest state phase difference | 0.18 deg | 0.15 deg | 0.12 deg | 0.25 deg |
+| RMS gain error, model and transistors | 1.01 and 1.03 dB | 1.08 and 1.10 dB | 0.94 and 0.94 dB | 0.98 and 0.98 dB |
+| lowest S21, model and transistors | 13.9 and 13.8 dB | 7.84 and 7.71 dB | 13.5 and 13.4 dB | 18.8 and 18.7 dB |
+| worst noise figure, model and transistors | 3.81 and 3.83 dB | 6.41 and 6.43 dB | 3.85 and 3.84 dB | 2.39 and 2.40 dB |
 
 The capacitance step of each bit of the drawn bank, per half, from the same runs:
 
@@ -125,27 +135,27 @@ fringe.
 ### Mismatch
 
 The model draws every unit of each load and each active stage apart, with standard deviations
-sized from 20 mismatch samples of the same block runs at tt (`make array` on commit fbef008,
+sized from 20 mismatch samples of the same block runs at tt (`make array` on commit ca66b3e,
 doc/array/spread.md). A unit's capacitance spreads by 26.5 aF at C_max and 3.6 aF at C_min.
-The LNA's phase spreads by 1.5 degrees, the sign stage's by 2.3 degrees and the buffer's by
-1.5 degrees. The block runs hang the three stages from one bias, as the channel does, and the
+The LNA's phase spreads by 1.3 degrees, the sign stage's by 1.9 degrees and the buffer's by
+1.6 degrees. The block runs hang the three stages from one bias, as the channel does, and the
 stage terms are drawn as one multivariate normal with their covariance over the samples. The
-phase correlations drawn are +0.41 between the lna and the sign stage, +0.19 between the lna
-and the buffer and +0.25 between the sign stage and the buffer, and the gain correlations
-+0.03, -0.03 and -0.33. With 20 samples a coefficient within 0.44 of zero cannot be told from
+phase correlations drawn are +0.10 between the lna and the sign stage, +0.17 between the lna
+and the buffer and +0.31 between the sign stage and the buffer, and the gain correlations
++0.33, +0.31 and -0.15. With 20 samples a coefficient within 0.44 of zero cannot be told from
 chance. The two sign states share one draw, and the split between them takes a second one of
-0.65 degree, because they share the transconductor and its bias.
+0.62 degree, because they share the transconductor and its bias.
 
 | RMS phase error at 60 GHz, tt | least | median | greatest | common phase, standard deviation |
 |---|---|---|---|---|
-| model, stage terms drawn together, 400 draws | 2.41 deg | 2.53 deg | 2.72 deg | 4.14 deg |
-| model, stage terms drawn alone, 400 draws | 2.40 deg | 2.53 deg | 2.73 deg | 3.15 deg |
-| transistors, 20 samples | 2.38 deg | 2.53 deg | 2.95 deg | 2.43 deg |
+| model, stage terms drawn together, 400 draws | 2.46 deg | 2.52 deg | 2.70 deg | 3.20 deg |
+| model, stage terms drawn alone, 400 draws | 2.46 deg | 2.52 deg | 2.77 deg | 2.83 deg |
+| transistors, 20 samples | 2.45 deg | 2.53 deg | 2.97 deg | 3.41 deg |
 
-The model's RMS phase error follows the transistors', but its common phase, which sets the
-pointing error between elements, spreads by 4.1 degrees against the transistors' 2.4 degrees,
-so the array prediction below is pessimistic. Drawing the stages together widens it, because
-the drawn correlations are positive; the cause of the wider spread is not found.
+The model's RMS phase error follows the transistors', and its common phase, which sets the
+pointing error between elements, spreads by 3.20 degrees against the transistors' 3.41
+degrees. Before the bias was settled the model's common phase spread by 4.1 degrees against
+2.4 degrees on transistors, and the cause of that difference was not found.
 
 ## Four-element array
 
@@ -156,14 +166,14 @@ the same frequency, which squint as any phase shifter does. The gain loss is the
 against ideal elements of the same total power, so it counts the phase errors and gain
 differences between the four elements and leaves out the state-to-state gain error (the RMS
 gain error of the states) as a change of the array's gain with the steering angle. From the
-model at tt with 100 draws of four elements (`make array` on commit fbef008,
+model at tt with 100 draws of four elements (`make array` on commit ca66b3e,
 doc/array/array.md):
 
 | frequency | worst pointing error | mean pointing error | worst gain loss | mean gain loss |
 |---|---|---|---|---|
-| 57 GHz | 12.8 deg | 1.8 deg | 0.60 dB | 0.20 dB |
-| 60 GHz | 5.6 deg | 0.90 deg | 0.30 dB | 0.10 dB |
-| 64 GHz | 5.2 deg | 0.88 deg | 0.39 dB | 0.07 dB |
+| 57 GHz | 7.5 deg | 1.0 deg | 0.53 dB | 0.15 dB |
+| 60 GHz | 4.1 deg | 0.60 deg | 0.30 dB | 0.07 dB |
+| 64 GHz | 5.9 deg | 0.97 deg | 0.41 dB | 0.09 dB |
 
 The tables take the pointing error as a magnitude, and the pointing plot shows it signed, as
 the draw of largest magnitude and the mean over the draws at each steering angle.
@@ -227,18 +237,18 @@ steering -60, -30, 0, 30 and 60 degrees (transistors, extracted rload):
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| pointing error at 60 GHz, worst | | 1.95 deg | 3.69 deg | 3.05 deg | 2.11 deg |
-| the model's prediction of it | | 2.01 deg | 3.74 deg | 3.10 deg | 2.07 deg |
-| model against transistors, largest difference at 60 GHz | at most 0.5 deg | 0.056 deg | 0.056 deg | 0.056 deg | 0.058 deg |
-| the same, 57 to 64 GHz | | 0.11 deg | 0.10 deg | 0.10 deg | 0.13 deg |
-| pointing error 57 to 64 GHz, worst | | 6.24 deg | 9.26 deg | 7.92 deg | 3.53 deg |
-| gain loss against ideal elements at 60 GHz, worst | | 0.10 dB | 0.16 dB | 0.12 dB | 0.09 dB |
-| the same, 57 to 64 GHz | | 0.25 dB | 0.42 dB | 0.32 dB | 0.17 dB |
-| coherent gain at broadside, 60 GHz | | 22.6 dB | 17.0 dB | 21.7 dB | 27.0 dB |
-| channel S21 of the broadside state, 60 GHz | | 18.0 dB | 12.5 dB | 17.1 dB | 22.4 dB |
+| pointing error at 60 GHz, worst | | 0.87 deg | 2.22 deg | 1.79 deg | 1.19 deg |
+| the model's prediction of it | | 0.84 deg | 2.23 deg | 1.77 deg | 1.12 deg |
+| model against transistors, largest difference at 60 GHz | at most 0.5 deg | 0.049 deg | 0.046 deg | 0.021 deg | 0.068 deg |
+| the same, 57 to 64 GHz | | 0.14 deg | 0.12 deg | 0.19 deg | 0.16 deg |
+| pointing error 57 to 64 GHz, worst | | 3.80 deg | 6.66 deg | 5.53 deg | 3.38 deg |
+| gain loss against ideal elements at 60 GHz, worst | | 0.06 dB | 0.10 dB | 0.07 dB | 0.06 dB |
+| the same, 57 to 64 GHz | | 0.15 dB | 0.26 dB | 0.19 dB | 0.11 dB |
+| coherent gain at broadside, 60 GHz | | 19.7 dB | 13.8 dB | 19.3 dB | 24.4 dB |
+| channel S21 of the broadside state, 60 GHz | | 15.1 dB | 9.26 dB | 14.7 dB | 19.8 dB |
 | combiner loss beyond the ideal 6 dB | at most 1.5 dB at tt | 1.45 dB | 1.44 dB | 1.44 dB | 1.45 dB |
-| isolation between channel outputs through the combiner | | 25.8 dB | 26.8 dB | 27.1 dB | 24.1 dB |
-| combiner port return loss, 57 to 64 GHz | at least 10 dB | 16.9 dB | 16.0 dB | 15.6 dB | 17.7 dB |
+| isolation between channel outputs through the combiner | | 25.8 dB | 26.9 dB | 27.1 dB | 24.2 dB |
+| combiner port return loss, 57 to 64 GHz | at least 10 dB | 16.6 dB | 16.0 dB | 15.3 dB | 17.3 dB |
 
 The pointing errors here are those of four equal channels, so they come from the table's
 quantisation and the states' own phase and gain errors, with no mismatch. The coherent gain is
@@ -247,10 +257,10 @@ The isolation between channel outputs is the voltage at another channel's output
 driven channel's own, so it includes the load that each channel's output presents.
 
 `make macro` steers the macro over every degree from -60 to 60 degrees at tt on transistors
-(99 distinct sets of states, 27 minutes of ngspice) and writes doc/macro. Its worst
-pointing error is 2.34 degrees at 60 GHz against the model's 2.39 degrees, and the two differ by
-at most 0.056 degrees at 60 GHz and 0.11 degrees from 57 to 64 GHz (doc/macro/macro.md, `make
-macro` on commit d5e2822). The plot shows the pattern at five steering angles at 60 GHz,
+(24 minutes of ngspice) and writes doc/macro. Its worst pointing error is 2.04 degrees at
+60 GHz against the model's 2.08 degrees, and the two differ by at most 0.049 degrees at 60 GHz
+and 0.18 degrees from 57 to 64 GHz (doc/macro/macro.md, `make macro` on commit ca66b3e). The
+macro's channels share one ideal supply in this bench. The plot shows the pattern at five steering angles at 60 GHz,
 each normalised to its own broadside peak, transistors solid and model dashed. The two overlap
 within the line width.
 
@@ -260,17 +270,21 @@ within the line width.
 
 ### Supplies
 
-Supply currents of one channel from the power bench, the mean over its 20 ns transient through
-codes 0, 31, 63 and 32 (`signoff sim signoff/channel.toml power` at the four corners on commit
-abdab0c, transistors with the extracted rload). The power row holds tt only. The macro draws
-four times these.
+Supply currents of one channel from the power bench of the sign-off run, the worst of codes 0,
+31, 63 and 32, each taken over the last 2 ns of a 15 ns hold after its code edge, where the
+power moves by less than 0.1 mW (transistors with the extracted rload). The power rows hold tt
+only. The macro draws four times these.
 
 | supply | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| vdd | 34.8 mA | 34.7 mA | 34.1 mA | 34.9 mA |
-| vdd_drv, mean with four code changes | 0.11 mA | 0.07 mA | 0.08 mA | 0.16 mA |
+| vdd | 26.4 mA | 26.1 mA | 26.0 mA | 26.5 mA |
+| vdd_drv, settled | 0.05 uA | 0.06 uA | 0.06 uA | 0.05 uA |
 | iref (into the pin) | 0.1 mA | 0.1 mA | 0.1 mA | 0.1 mA |
-| power, worst code | 54.0 mW | 50.5 mW | 49.9 mW | 57.2 mW |
+| power, worst code | 39.7 mW | 37.2 mW | 37.1 mW | 41.9 mW |
+| stage currents a side, lna, sign, buffer (design 3.0, 4.0, 4.0 mA) | 2.93, 3.86, 3.88 mA | 2.92, 3.82, 3.85 mA | 2.89, 3.81, 3.83 mA | 2.93, 3.88, 3.88 mA |
+
+vdd_drv draws current only while the code pins change, to charge the varactor banks and the
+inverters. The bias takes about 4.6 mA of the vdd current, the stages the rest.
 
 ### Combiner port
 
@@ -280,44 +294,57 @@ the common-mode port at 25 ohm (sign-off run, transistors). No row gates them.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| output return loss, lowest over 57 to 64 GHz | 14.3 dB | 13.0 dB | 12.6 dB | 15.2 dB |
-| reverse isolation, lowest -20 log\|Sdd12\| over 57 to 64 GHz | 133.6 dB | 124.3 dB | 128.5 dB | 143.5 dB |
-| common-mode rejection at 60 GHz, lowest 20 log\|Sdd21/Scc21\| | -2.6 dB | -1.9 dB | -1.8 dB | -3.0 dB |
-| mode conversion at 60 GHz, lowest 20 log\|Sdd21/Sdc21\| | 50.6 dB | 51.6 dB | 51.3 dB | 49.8 dB |
+| output return loss, lowest over 57 to 64 GHz | 14.1 dB | 13.4 dB | 12.8 dB | 14.8 dB |
+| reverse isolation, lowest -20 log\|Sdd12\| over 57 to 64 GHz (schematic) | 136.5 dB | 127.6 dB | 131.2 dB | 146.2 dB |
+| common-mode rejection at 60 GHz, lowest 20 log\|Sdd21/Scc21\| (cmrr row) | 18.4 dB | 13.9 dB | 17.5 dB | 22.4 dB |
+| mode conversion at 60 GHz, lowest 20 log\|Sdd21/Sdc21\|, nominal | 64.9 dB | 62.4 dB | 64.8 dB | 67.0 dB |
+| the same, 20 mismatch samples | 30.2 to 44.6 dB | 28.8 to 44.4 dB | 29.7 to 44.3 dB | 30.9 to 45.4 dB |
+| lowest 20 log\|Sdd21/Scd21\|, 20 mismatch samples | 23.8 to 41.5 dB | 21.9 to 37.5 dB | 23.4 to 40.4 dB | 25.6 to 43.3 dB |
 
-The common-mode rejection is negative at every corner. The lna, the sign stage's
-transconductor and the buffer are pseudo-differential, each side with its own emitter inductor
-to ground, so a common-mode signal at the input reaches the output with 1.8 to 3.0 dB more gain
-than a differential one. Each half of the combiner is a single-ended Wilkinson and passes it
-too. Conversion between the modes stays about 50 dB below the differential gain. The reverse
-isolation is that of the schematic, with no substrate or supply coupling.
+Each stage has a tail inductor from its joined emitter inductors to vss (150, 100 and 120 pH in
+the lna, the sign transconductor and the buffer), which only the common mode sees, so the
+common mode is degenerated and the differential mode is not. Without the tails the common
+mode passed the channel 1.8 to 3.0 dB better than the differential mode. Block runs in both
+modes (`make modes`) showed the cause in the RTPS and not in the stages: alone, each stage
+passes the common mode 0.2 to 0.7 dB below its differential gain, while the RTPS loses 6.1 to
+6.8 dB in the common mode at every code and up to 8.8 dB in the differential mode, because its
+banks' shared control nodes load only the differential mode. Each half of the combiner is a
+single-ended Wilkinson and passes the common mode too. The mode conversion of the nominal
+channel is that of a mirror-symmetric schematic, and the mismatch samples of the states bench
+give the figures an array can expect. The reverse isolation is a schematic figure, with no
+substrate or supply coupling.
 
 ### Code switching
 
-The output phase settles within 1 degree of its new value 1.6 to 2.0 ns after an RTPS code step
-and about 1.0 ns after a sign step (`make switching` on commit a353de9, doc/switching.rst,
-transient at tt on the schematic channel with the extracted rload). A 60 GHz tone of -40 dBm
+The output phase settles within 1 degree and the gain within 0.1 dB of their new values 0.5 to
+2.4 ns after a code edge (`make switching` on commit ca66b3e, doc/switching.rst, transients at
+tt and ss_cold on the schematic channel with the extracted rload). A 60 GHz tone of -40 dBm
 came from the 100 ohm differential source, and every code pin was driven through 1 kohm from a
 25 ps ramp, the transition of the kit's sg13g2_buf_2 into 1 fF at 1.2 V. The time is counted
 from the 50 % point of the code edge. The RTPS step joins the two table states of one sign
 whose target phases lie furthest apart, and the sign step toggles the sign bit with the RTPS
 code held.
 
-| step | states | codes | phase step | settling time |
-|---|---|---|---|---|
-| RTPS | 2 to 19 | 35 to 63 | -159.7 deg | 2.00 ns |
-| RTPS | 19 to 2 | 63 to 35 | 159.7 deg | 1.64 ns |
-| sign | 2 to 18 | 35 to 3 | 180.1 deg | 1.02 ns |
-| sign | 18 to 2 | 3 to 35 | 180.1 deg | 1.04 ns |
+| step | states | codes | phase step at tt | phase settling, tt and ss_cold | gain settling, tt and ss_cold |
+|---|---|---|---|---|---|
+| RTPS | 4 to 21 | 35 to 63 | -159.4 deg | 1.23 and 1.47 ns | 1.23 and 1.69 ns |
+| RTPS | 21 to 4 | 63 to 35 | 159.6 deg | 0.63 and 0.79 ns | 0.48 and 0.61 ns |
+| sign | 4 to 20 | 35 to 3 | 180.1 deg | 0.98 and 1.25 ns | 2.36 and 2.08 ns |
+| sign | 20 to 4 | 3 to 35 | 180.1 deg | 0.99 and 1.27 ns | 2.39 and 2.18 ns |
 
-The phase steps agree with the codes bench within 0.07 degree. The RTPS step is the slower
-one, because the switched varactors kick their shared gate bias by up to 137 mV, and the kick
-decays through the bias divider and its bypass cap with a time constant of 1.3 to 1.5 ns. The
-sign step is set by the quad's base nodes, which slew through their feed resistors.
+The settling row of the sign-off holds the slower of gain and phase after the RTPS step 0 to
+31, which switches every varactor at once, and the sign step 31 to 63 to 5 ns at tt: 2.34 ns,
+set by the sign step's gain. The RTPS edge kicks the varactors' shared gate bias by about
+70 mV, which recovers through the bias divider (3.9 kohm on 2.7 pF) over about 10 ns and
+moves the phase by about 0.2 degree and the gain by 0.02 dB. The kick reaches the RTPS output
+as a common-mode step, which the 400 pH at each buffer input shorts, so the buffer's current
+stays within 1 % of its settled value from 0.24 ns after the edge. The sign step is set by the
+quad's base nodes, which slew through their feed resistors, and by the sign stage's current,
+which dips by about 20 % and recovers over about 2 ns.
 
 ### Curves from 55 to 66 GHz
 
-Transistors with the extracted rload at tt, from `make system-plots` on commit eb099ce. The
+Transistors with the extracted rload at tt, from `make system-plots` on commit e9cf345. The
 S-parameters are those of the touchstone bench (0.25 GHz steps) and the noise figure comes from
 the noise_band bench (0.5 GHz steps), both run from sweeps/plots.toml, which holds the tt
 corner only and is not part of the sign-off. Each table state keeps its 60 GHz code over the
@@ -331,12 +358,12 @@ sweep.
 
 | figure, tt | 55 GHz | 57 GHz | 60 GHz | 64 GHz | 66 GHz |
 |---|---|---|---|---|---|
-| differential S11, worst state | -12.3 dB | -13.6 dB | -15.7 dB | -18.2 dB | -18.7 dB |
-| RMS phase error with the 60 GHz table | 11.4 deg | 6.66 deg | 2.46 deg | 5.79 deg | 8.76 deg |
-| lowest S21 of the 32 states | 14.8 dB | 15.1 dB | 15.6 dB | 15.9 dB | 15.9 dB |
-| noise figure, worst state | 3.68 dB | 3.63 dB | 3.60 dB | 3.64 dB | 3.69 dB |
+| differential S11, worst state | -12.2 dB | -13.4 dB | -15.5 dB | -18.1 dB | -18.9 dB |
+| RMS phase error with the 60 GHz table | 10.8 deg | 6.06 deg | 2.48 deg | 7.16 deg | 10.3 deg |
+| lowest S21 of the 32 states | 13.6 dB | 13.7 dB | 13.8 dB | 13.7 dB | 13.5 dB |
+| noise figure, worst state | 3.84 dB | 3.82 dB | 3.83 dB | 3.92 dB | 4.01 dB |
 
-The input match hardly depends on the state, and the 32 curves lie within 0.0013 dB of each
+The input match hardly depends on the state, and the 32 curves lie within 0.003 dB of each
 other. The phase plot shows each state against state 0, so the channel's common delay drops
 out. The macro's pattern is under Four-channel macro.
 
@@ -366,7 +393,7 @@ ratings measured on the channel.
 At ff_cold vdd reaches 1.575 V, above the lowest BVCEO (1.4 V) and the 1.5 V of the lv MOS
 model header, so no npn13G2 with an open base and no lv MOS may take the whole of vdd. No bench
 of the project compares the operating voltages of the devices with these ratings. The closest
-figures are the gate_peak row (1.284 V at -25 dBm in at ff_cold against 1.32 V) and the
+figures are the gate_peak row (1.240 V at -25 dBm in at ff_cold against 1.32 V) and the
 headroom rows, which bound V_CE from below only. The kit gives no input power rating.
 
 ### The model from Python
@@ -394,7 +421,7 @@ gain loss come from the states' own errors, as in the macro bench.
 
 ## Curves
 
-Transistors with the extracted rload at tt, from `make plots` on commit fbef008 (the codes,
+Transistors with the extracted rload at tt, from `make plots` on commit d3f3a8b (the codes,
 band and states benches).
 
 ![codes](plots/channel_codes.png)
