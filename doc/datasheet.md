@@ -403,7 +403,7 @@ ss_cold.json and ff_cold.json, about 9 kB each), so that the model and the array
 run without the sign-off. `make model-params` runs the model bench at the four corners and
 writes each corner's saved model with every number rounded to six significant digits, which
 moves the phase of any code by at most 0.0005 degree and its gain by 0.0001 dB (block runs with
-the extracted rload, `make model-params` on commit d6bfe0a). The parameters load with
+the extracted rload, `make model-params` on commit d3f3a8b). The parameters load with
 `gadwall.model.load_saved`. doc/model_example.py builds the model of a corner, prints one table
 state at 60 GHz and steers four such channels with gadwall.array. `make example` makes the
 Python environment first, so the command works on a fresh clone; with the environment made,
@@ -421,7 +421,7 @@ gain loss come from the states' own errors, as in the macro bench.
 
 ## Curves
 
-Transistors with the extracted rload at tt, from `make plots` on commit d3f3a8b (the codes,
+Transistors with the extracted rload at tt, from `make plots` on commit db444ca (the codes,
 band and states benches).
 
 ![codes](plots/channel_codes.png)
