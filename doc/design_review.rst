@@ -488,7 +488,7 @@ DR48) are not built yet and stand in signoff/pending.
        buffer current stays within 1 % of its settled value from 0.24 ns after the edge. The
        gate-bias bypass is doubled to 2.7 pF, which holds the kick to about 70 mV. The
        switching bench times the gain within 0.1 dB beside the phase within 1 degree. The
-       power bench keeps its windows, which now read 52.1 mW at tt against 51.7 mW settled.
+       power bench reads each code over the last 2 ns of a 15 ns hold (DR46).
      - The settling row at tt (the step 0 to 31 and the sign step 31 to 63), and the record of
        make switching at tt and ss_cold.
    * - DR39
@@ -551,7 +551,8 @@ DR48) are not built yet and stand in signoff/pending.
      - Full-density replicas of three Nx=1 units with 24k/3 base feeds (a quarter of the lna,
        about a seventh of the sign stage and a fifth of the buffer), and the buffer cut to
        eight units a side at 4 mA with its base inductor scaled to 158 pH. The channel takes
-       40.7 mW at tt from settled windows. Over 20 mismatch samples at tt and at ss_hot each
+       40.7 mW at tt from settled windows, and 39.7 mW with the common-mode tails (sign-off
+       run on commit e9cf345). Before the tails, over 20 mismatch samples at tt and at ss_hot each
        stage current spreads by 3.2 to 6.0 % (one standard deviation), and the largest
        deviation of a sample from the design values reaches 15.8 %.
      - The power_target row at tt, the stage_currents row at every corner, and s21_mismatch
@@ -585,7 +586,9 @@ DR48) are not built yet and stand in signoff/pending.
        ring ratio of 2.98, which the S-parameter rows of an ideally fed channel cannot see.
      - A tail inductor from the joined emitter inductors to vss in each stage (150, 100 and
        120 pH in the lna, the sign transconductor and the buffer), which the differential mode
-       does not see. Sdd21 over Scc21 of the table states is then 13.8 dB or more at 60 GHz.
-       With the inductor model's Q resistance at DC the tails lower the stage currents and
-       S21 by up to 3.4 dB (doc/failures.rst).
+       does not see. Sdd21 over Scc21 of the table states is then 13.9 dB or more at 60 GHz
+       (sign-off run on commit e9cf345). With the inductor model's Q resistance at DC the
+       tails lowered the stage currents and S21 by up to 3.4 dB, and with a drawn line's DC
+       resistance the stage currents stay within 4.8 % of their design values
+       (doc/failures.rst).
      - cmrr at every corner, and kick_common at ff_cold behind the network.

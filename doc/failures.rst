@@ -566,7 +566,11 @@ Common-mode tails and their DC drop
   15.6, 9.93, 14.9 and 20.1 dB to 12.8, 7.97, 12.6 and 16.7 dB, and the worst noise figure
   rises by 0.34 to 0.56 dB. Every binding row still holds at every corner.
   Fix: none in the stages. The drop goes when the inductor model carries a drawn line's DC
-  resistance, and the stage currents are set again on that model.
+  resistance, and the stage currents are set again on that model. With both in place (the
+  sign-off run on commit e9cf345) the stage currents at tt are 2.93, 3.86 and 3.88 mA a side,
+  within 4.8 % of their design values at every corner, and the lowest S21 is 13.8, 7.71, 13.4
+  and 18.7 dB at tt, ss_hot, ss_cold and ff_cold, where the stages' own cuts of current account
+  for the rest of the fall from the earlier 15.6, 9.93, 14.9 and 20.1 dB.
 
 Kick ratio divided by a zero peak
   Cause: the shared ring lines first computed the ratio of both kick modes in every run. A
@@ -574,6 +578,7 @@ Kick ratio divided by a zero peak
   stopped on a division by zero.
   Fix: the kick deck divides by its own mode's early peak, and the common-mode kick replaces
   that one line.
+
 Chain tilt with the inductor's line resistance
   Cause: each lumped inductor now carries the DC resistance of its TopMetal2 line and a
   resistor across it for the rest of its loss, so the loss of a tuned node grows with
@@ -590,7 +595,11 @@ Chain tilt with the inductor's line resistance
   for the transconductor's headroom (0.497 V in place of 0.488 V at ss_cold), which alone
   steepened the fall by about 0.1 dB. The chain falls by 1.56, 2.44, 2.09 and 0.46 dB at tt,
   ss_hot, ss_cold and ff_cold, and the flatness row reads 2.12, 2.44, 2.15 and 1.84 dB. S21
-  at ss_hot drops from 9.93 to 8.25 dB, with the buffer's cut included.
+  at ss_hot drops from 9.93 to 8.25 dB, with the buffer's cut included. With the common-mode
+  tails and the 400 pH at the buffer inputs added (the sign-off run on commit e9cf345), the
+  chain falls by 2.10, 2.90, 2.55 and 1.06 dB and the flatness row reads 2.33, 2.63, 2.33 and
+  2.01 dB, 0.37 dB inside its limit at ss_hot. Which of the two added parts steepens the fall
+  was not run apart.
 
 Stage currents low against full-density replicas
   Cause, a guess that no run isolated: the replicas run at about 0.85 V of V_CE and the stage

@@ -113,7 +113,7 @@ deck) falls by 2.10 dB from 57 to 64 GHz at tt, 2.90 dB at ss_hot, 2.55 dB at ss
 stage's load, and no row reads them.
 
 The project's own rows give these figures on the same runs. The RTPS range of the extracted
-load between 50 ohm ports is 170.8, 160.6, 163.8 and 179.5 degrees at tt, ss_hot, ss_cold and
+load between 50 ohm ports is 170.8, 160.6, 163.6 and 179.5 degrees at tt, ss_hot, ss_cold and
 ff_cold, short of the 180 degrees of the rtps_range row, and 170.9, 160.8, 163.7 and 179.6
 degrees into the buffer. Both rows are recorded as out of reach (below). The loss of the rtps
 spreads over 3.53 to 4.03 dB of its codes against 5.5 dB. The peak varactor gate voltage at

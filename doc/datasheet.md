@@ -76,11 +76,12 @@ through 200 pH and 0.5 ohm, and vss through 20 pH and 0.1 ohm to the ground of t
 The ring ratio after a 1 ps kick at ff_cold is 7.8e-4 into the p input and 2.3e-3 into both
 inputs together (limit 0.01 each), and the lowest V_CE of a lower HBT is 0.482 V at ss_cold
 (limit 0.45 V). The input P1dB is -20.7 dBm at code 0 and -19.4 dBm at code 31, each level
-held for 8 ns after a 500 ps ramp, with the last two 0.5 ns windows within 0.0002 dB. The widest gap of
-the 64 codes is held to 11.25 degrees at tt, where the table is made; at ss_hot and ss_cold it
-follows the shorter RTPS range. The lowest mu over the whole sweep is the 1 GHz point, where
+held for 8 ns after a 500 ps ramp, with the last two 0.5 ns windows within 0.0002 dB.
+
+The widest gap of the 64 codes is held to 11.25 degrees at tt, where the table is made. At
+ss_hot and ss_cold it follows the shorter RTPS range. The lowest mu over the whole sweep is the 1 GHz point, where
 the channel is an open behind its dc blocks, and from 21 to 449 GHz the lowest lies at 21 GHz at
-every corner. The RTPS alone between 50 ohm ports spans 170.8, 160.6, 163.8 and 179.5 degrees
+every corner. The RTPS alone between 50 ohm ports spans 170.8, 160.6, 163.6 and 179.5 degrees
 at tt, ss_hot, ss_cold and ff_cold, short of the 180 degrees that the RTPS range rows ask, so
 the code table leans on the sign stage to cover the circle. The range is set by how near the
 resonant load comes to 50 ohm, that is by the bank's conductance and the equalizer, and the
