@@ -8,8 +8,8 @@
 xcinp in_p nip cap_cmim w=12u l=12u
 xcinn in_n nin cap_cmim w=12u l=12u
 * 400 ph holds each input at 0 v dc and shorts the common-mode kick that a code edge puts on
-* the rtps side of the dc block. A resistor here would pass the kick on to the bases and move
-* the stage current by 15 % for several ns. The inductor shunts 150 ohm at 60 ghz.
+* the rtps side of the dc block. a resistor here would pass the kick on to the bases and move
+* the stage current by 15 % for several ns. the inductor shunts 150 ohm at 60 ghz
 xldcp in_p vss ind l=400p
 xldcn in_n vss ind l=400p
 * 3k is the 24k unit feed over eight units, as in the replica, so base current errors cancel

@@ -33,7 +33,7 @@ xq1n_6 c1n bn e1n vss npn13G2 Nx=1
 xlep e1p tail ind l=32p
 xlen e1n tail ind l=32p
 * the joined emitters reach vss through a tail that only the common mode sees
-* 150 ph lowers the common-mode gain about 8 db, and its 3.8 ohm drops about 18 mv of dc
+* 150 ph lowers the common-mode gain about 8 db, and its 0.33 ohm of line drops 2 mv of dc
 xltail tail vss ind l=150p
 
 * cascode
