@@ -68,7 +68,9 @@ table. signoff calls such a row "met on the schematic", because some cells of th
 schematics. The rows at each corner are nominal runs, and the RMS phase error also ran on 20
 mismatch samples a corner, and S21 on 20 samples at ss_hot (row s21_mismatch, 7.14 to 8.03 dB
 against 6 dB). An empty cell marks a row that runs at one corner only. The run took 10.8
-minutes and 51 minutes of CPU, of which the macro bench took 1.5 to 1.7 minutes a corner.
+minutes and 51 minutes of CPU, of which the macro bench took 1.5 to 1.7 minutes a corner. The
+same .ci/run on a clean clone of commit 14de3d8, pinned to two cores, gave the same worst
+figure of every row and took 29.8 minutes.
 doc/datasheet.md gives the same figures with the model's, the array prediction's and the
 macro's.
 
@@ -240,7 +242,7 @@ Both make the Python environment in .venv from requirements.txt first. Other tar
 | `make modes` | runs the lna, the sign stage, the rtps and the buffer alone in the differential and common mode at every corner and prints them beside their cascade (sweeps/modes.toml) |
 
 Plain `make` lists the targets and marks the long ones. `make test` took 10.8 minutes on eight
-cores and uses 51 minutes of CPU. `make channel` prints, under its table, the nominal RMS phase
+cores and 29.8 minutes on two, and uses about 52 minutes of CPU. `make channel` prints, under its table, the nominal RMS phase
 error of the states bench at tt, because the rms_phase row runs on mismatch samples only.
 `make array` and `make touchstone` refuse a corner that signoff/corners.toml does not name,
 or an empty one, before anything runs or is emptied.
