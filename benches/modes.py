@@ -5,7 +5,6 @@ signoff runs this as a command bench in $SIGNOFF_DIR. Each block gets an ngspice
 because .sp takes four ports here and never returns with ten.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -74,13 +73,8 @@ def block_deck(block, includes):
 
 
 def main():
-    # Path("") is the working folder, so an empty name is refused before it becomes one
-    name = os.environ.get("SIGNOFF_DIR", "")
-    folder = Path(name)
-    if not name or not folder.is_dir():
-        print("modes: no run folder in SIGNOFF_DIR", file=sys.stderr)
-        return 1
     try:
+        folder = warm.run_folder()
         includes = warm.signoff_includes()
         for block in BLOCKS:
             warm.run(folder, f"modes_{block}", block_deck(block, includes))

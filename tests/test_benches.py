@@ -17,7 +17,7 @@ def bench(name):
 
 # each command bench and the arguments signoff gives it
 BENCHES = {"warm": ["states"], "model": None, "kick": [], "kick_common": ["common"], "p1db": None,
-           "switching": ["settling"]}
+           "switching": ["settling"], "modes": None}
 
 
 def run_main(name):
