@@ -274,7 +274,7 @@ def cpu_minutes(text, where):
     return float(found[0])
 
 
-def step_row(step, codes, targets, phases, text, where):
+def step_row(step, codes, phases, text, where):
     """The record's cells of one step. A transient step near 180 degrees can wrap either way, so
     it is shown on the same turn as the codes bench's step."""
     step_deg = printed_figure(text, f"phase_step_{step.name}_deg", where)
@@ -295,7 +295,7 @@ def step_row(step, codes, targets, phases, text, where):
 def corner_figures(run, codes, targets, phases):
     """The rows, the slowest settling of each step and track, and the minutes of one corner's run."""
     text = check_log(Path(run) / "command.log")
-    rows = [step_row(step, codes, targets, phases, text, f"{run}: {step.kind} step {step.name}")
+    rows = [step_row(step, codes, phases, text, f"{run}: {step.kind} step {step.name}")
             for step in steps(codes, targets)]
     slowest = {(kind, track): printed_figure(text, f"{kind}_{track}_settling_ps", run)
                for kind in ("rtps", "sign") for track in ("phase", "gain")}
