@@ -33,7 +33,8 @@ have 2.7 pF of local decoupling each. The channel's differential gain then stand
 more above its common-mode gain, and no common-mode loop closes through the supply and ground
 bumps. The buffer inputs are held at 0 V DC by 400 pH to vss, which shorts the common-mode kick
 that a code edge puts on the RTPS output, so the gain and phase settle within 2.3 ns of a code
-edge.
+edge. These figures come from the sign-off run of Results (schematic stages with the extracted
+rload).
 
 ```
  rfin_p/n --> lna --> sign --> rtps --> buffer --> rfout_p/n     (every arrow AC-coupled)

@@ -308,8 +308,10 @@ common mode is degenerated and the differential mode is not. Without the tails t
 mode passed the channel 1.8 to 3.0 dB better than the differential mode. Block runs in both
 modes (`make modes`) showed the cause in the RTPS and not in the stages: alone, each stage
 passes the common mode 0.2 to 0.7 dB below its differential gain, while the RTPS loses 6.1 to
-6.8 dB in the common mode at every code and up to 8.8 dB in the differential mode, because its
-banks' shared control nodes load only the differential mode. Each half of the combiner is a
+6.8 dB in the common mode at every code and up to 8.8 dB in the differential mode. A what-if
+with 100 pF from each control node of the bank to vss moved only the common-mode loss, so the
+control nodes, which the two arms share, keep the varactors out of the common-mode load. Each
+half of the combiner is a
 single-ended Wilkinson and passes the common mode too. The mode conversion of the nominal
 channel is that of a mirror-symmetric schematic, and the mismatch samples of the states bench
 give the figures an array can expect. The reverse isolation is a schematic figure, with no
